@@ -11,7 +11,7 @@ export PDK
 export OMP_NUM_THREADS := 1
 BUILD := build
 NET := $(BUILD)/netlist
-LEAVES := numir_impgen numir_shaper numir_driver
+LEAVES := numir_impgen numir_bias numir_shaper numir_driver
 KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
