@@ -1,53 +1,77 @@
-NUMIR shaper bench: numir_shaper alone, reference impulse in, the driver's input load out
-* Two instances in one run: XH at VCON_HIGH (sixth order, the binding level) and XL at VCON_LOW.
-* Reference impulse: a 0 -> 1.0 V -> 0 triangle, 60 ps rise and 60 ps fall (60 ps FWHM), every 5 ns
-* (200 MHz), four pulses, through a 100 ohm rppd that stands for the impulse generator's output.
-* Load: a 60 fF cap_cmim on SH, the driver's contracted maximum input capacitance.
-* The fourth pulse (at 16 ns) is judged in the slot 14.5-19.5 ns, linearised at 1 ps; its spectrum is a
-* direct Fourier integral on a 20 MHz grid from 0.1 to 15 GHz, with a parabolic refinement of the peak.
-* Models, temperature, .param vdd and the cell netlist come from the sign-off tool.
+NUMIR shaper bench: numir_impgen -> numir_shaper -> numir_driver, V_CON high and low
+* ---------------------------------------------------------------------------------------------
+* shaper.sp   pulse shaper between the real neighbours, both levels
+* ---------------------------------------------------------------------------------------------
 
-.param vcon_high = 1.1
-.param vcon_low = 0.63
+.param vcon_high = 1.0
+.param vcon_low  = 0.2
+.param vnmin     = 0.73
+* trim code per supply: 45-58 ps FWHM at every corner (impgen datasheet, trim table)
+.param code = {vdd < 1.17 ? 5 : (vdd < 1.23 ? 4 : 3)}
+.param vnc  = {vnmin + code * (vdd - vnmin) / 6}
 
-Vsrc src 0 PWL(0 0 1n 0 1.06n 1 1.12n 0 6n 0 6.06n 1 6.12n 0 11n 0 11.06n 1 11.12n 0 16n 0 16.06n 1 16.12n 0 20n 0)
-XRIH src imph 0 rppd w=2e-6 l=0.5e-6 m=1 b=0
-XRIL src impl 0 rppd w=2e-6 l=0.5e-6 m=1 b=0
-
-Vddh vddh 0 {vdd}
-Vddl vddl 0 {vdd}
+* supplies: the shaper alone on its own source for its current
+Vsup vdd 0 {vdd}
+Vshh vddsh 0 {vdd}
+Vshl vddsl 0 {vdd}
+VN vn 0 {vnc}
+VP vp 0 {vdd - vnc}
 Vconh vconh 0 {vcon_high}
 Vconl vconl 0 {vcon_low}
-XH imph vconh shh vddh 0 numir_shaper
-XL impl vconl shl vddl 0 numir_shaper
-XCLH shh 0 cap_cmim w=6.3e-6 l=6.3e-6 m=1
-XCLL shl 0 cap_cmim w=6.3e-6 l=6.3e-6 m=1
 
-.tran 1p 19.5n 14.5n 4p
+* clock and data through 50 ohm, 80 ps edges, rising clock edges at 1, 6, 11 and 16 ns
+VCLK clk_src 0 pulse(0 {vdd} 1n 80p 80p 2.42n 5n)
+RCLK clk_src clk 50
+VDQ dq_src 0 pwl(0 0 0.5n 0 0.58n {vdd})
+RDQ dq_src dq 50
+
+* V_CON high
+XBH vdd 0 nbh pbh numir_bias
+XGH clk dq vn vp imph vdd 0 numir_impgen
+XH imph vconh shh vddsh 0 nbh pbh numir_shaper
+XDH shh anth vdd 0 nbh pbh numir_driver
+RLH anth 0 50
+CLH anth 0 200f
+
+* V_CON low
+XBL vdd 0 nbl pbl numir_bias
+XGL clk dq vn vp impl vdd 0 numir_impgen
+XL impl vconl shl vddsl 0 nbl pbl numir_shaper
+XDL shl antl vdd 0 nbl pbl numir_driver
+RLL antl 0 50
+CLL antl 0 200f
+
+.tran 1p 19.5n 14.5n 2p
 
 .control
 set num_threads=1
 set noaskquit
-save v(imph) v(shh) v(shl) i(vddh) i(vddl) v(xh.g1) v(xh.g2) v(xh.g3) v(xh.g4) v(xh.d1) v(xh.d2) v(xh.d3) v(xh.d4) v(xl.g1) v(xl.g2) v(xl.g3) v(xl.g4) v(xl.d1) v(xl.d2) v(xl.d3) v(xl.d4) v(xh.pb) v(xl.pb)
+save v(imph) v(impl) v(shh) v(shl) i(vshh) i(vshl) v(xh.pg) v(xl.pg)
++ v(xh.g1) v(xh.g2) v(xh.g3) v(xh.g4) v(xh.d1) v(xh.d2) v(xh.d3) v(xh.d4)
++ v(xl.g1) v(xl.g2) v(xl.g3) v(xl.g4) v(xl.d1) v(xl.d2) v(xl.d3) v(xl.d4)
 run
-* supply current of the VCON_HIGH cell, mean over one 5 ns period
-meas tran ih avg i(vddh) from=14.5n to=19.5n
-meas tran il avg i(vddl) from=14.5n to=19.5n
+
+* supply current and SH swing over the judged slot
+meas tran ih avg i(vshh) from=14.5n to=19.5n
+meas tran il avg i(vshl) from=14.5n to=19.5n
 let shaper_current_ma = -ih*1e3
 let shaper_current_low_ma = -il*1e3
 meas tran vpph pp v(shh) from=14.5n to=19.5n
 meas tran vppl pp v(shl) from=14.5n to=19.5n
+meas tran imppk max v(imph) from=14.5n to=19.5n
 let sh_vpp_mv = vpph*1e3
 let sh_vpp_low_mv = vppl*1e3
 echo "shaper_current_ma = $&shaper_current_ma"
 echo "shaper_current_low_ma = $&shaper_current_low_ma"
 echo "sh_vpp_mv = $&sh_vpp_mv"
 echo "sh_vpp_low_mv = $&sh_vpp_low_mv"
-meas tran pbh find v(xh.pb) at=15.9n
-meas tran pbl find v(xl.pb) at=15.9n
-echo "vpb = $&pbh"
-echo "vpb_low = $&pbl"
-* DC level of each amplifier gate and drain just before the judged pulse, and its swing in the slot
+echo "imp_peak_v = $&imppk"
+meas tran pgh find v(xh.pg) at=15.9n
+meas tran pgl find v(xl.pg) at=15.9n
+echo "vpg = $&pgh"
+echo "vpg_low = $&pgl"
+
+* DC level before the judged pulse and extremes in the slot, each gate and drain
 foreach k 1 2 3 4
   meas tran vgh find v(xh.g$k) at=15.9n
   meas tran vdh find v(xh.d$k) at=15.9n
@@ -74,7 +98,8 @@ foreach k 1 2 3 4
   echo "vd{$k}_low_max = $&dmaxl"
   echo "vd{$k}_low_min = $&dminl"
 end
-* spectra of the judged slot
+
+* spectra of the judged slot: direct Fourier sum, 20 MHz grid, 0.1-15 GHz
 linearize v(shh) v(shl) v(imph)
 let t = time
 let np = length(t)
@@ -108,7 +133,8 @@ while k < nf - 1
   end
   let k = k + 1
 end
-* parabolic refinement of the peak (dB values, 20 MHz grid)
+
+* peak, parabolic refinement on the dB values
 let a0 = sph[ih-1]
 let a1 = sph[ih]
 let a2 = sph[ih+1]
@@ -121,14 +147,15 @@ let b2 = spl[il+1]
 let dxl = 0.5*(b0 - b2)/(b0 - 2*b1 + b2)
 let shaper_peak_low_ghz = (fr[il] + dxl*20e6)/1e9
 let pkl = b1 - 0.25*(b0 - b2)*dxl
-* gain SH/IMP at the peak frequency
 let shaper_gain_db = sph[ih] - spi[ih]
-* 2 GHz: index 95 of the grid (0.1 GHz + 95 x 20 MHz)
+
+* 2 GHz is index 95 of the grid
 let i2 = 95
 let e2_high_db = sph[i2] - pkh
 let e2_low_db = spl[i2] - pkl
 let e2g_db = e2_low_db - e2_high_db
-* lower -10 dB edge at VCON_HIGH, interpolated on the contiguous band below the peak
+
+* lower -10 dB edge, on the contiguous band below the peak
 let k = ih
 while k > 0
   if sph[k] < pkh - 10
@@ -139,10 +166,20 @@ end
 let flo = fr[k] + 20e6*((pkh - 10) - sph[k])/(sph[k+1] - sph[k])
 let shaper_f_low_ghz = flo/1e9
 let shaper_f_low_ratio = flo/(shaper_peak_ghz*1e9)
+let k = il
+while k > 0
+  if spl[k] < pkl - 10
+    break
+  end
+  let k = k - 1
+end
+let flol = fr[k] + 20e6*((pkl - 10) - spl[k])/(spl[k+1] - spl[k])
+let shaper_f_low_low_ghz = flol/1e9
 echo "shaper_peak_ghz = $&shaper_peak_ghz"
 echo "shaper_peak_low_ghz = $&shaper_peak_low_ghz"
 echo "shaper_gain_db = $&shaper_gain_db"
 echo "shaper_f_low_ghz = $&shaper_f_low_ghz"
+echo "shaper_f_low_low_ghz = $&shaper_f_low_low_ghz"
 echo "shaper_f_low_ratio = $&shaper_f_low_ratio"
 echo "e2_high_db = $&e2_high_db"
 echo "e2_low_db = $&e2_low_db"

@@ -1,86 +1,97 @@
-NUMIR shaper small-signal bench: IMP->SH transfer at VCON_HIGH, loaded and unloaded, and the A2 stage
-* Design review R2 (with and without the driver's load) and R3 (one stage's gm/C and gain-bandwidth, at slow_hot):
-* signoff sim signoff/numir.toml shaper_ac --corner slow_hot (models, corner and cells come from signoff).
+NUMIR shaper small-signal bench: IMP->SH and each stage at V_CON high, loaded by the driver
+* ---------------------------------------------------------------------------------------------
+* shaper_ac.sp   stage corners, drain poles and gain-bandwidth
+* ---------------------------------------------------------------------------------------------
 
-.param vcon_high = 1.1
+.param vcon_high = 1.0
 
-* XA: loaded by the driver's input (60 fF cap_cmim); XB: SH unloaded
-Va srca 0 dc 0 ac 1
-XRA srca impa 0 rppd w=2e-6 l=0.5e-6 m=1 b=0
-Vb srcb 0 dc 0 ac 1
-XRB srcb impb 0 rppd w=2e-6 l=0.5e-6 m=1 b=0
-Vdd vdd 0 {vdd}
+Vsup vdd 0 {vdd}
 Vcon vcon 0 {vcon_high}
-XA impa vcon sha vdd 0 numir_shaper
-XB impb vcon shb vdd 0 numir_shaper
-XCL sha 0 cap_cmim w=6.3e-6 l=6.3e-6 m=1
+
+* IMP driven through 40 ohm, the idle output resistance of numir_impgen (its 44 um NMOS on)
+Vin src 0 dc 0 ac 1
+Rin src imp 40
+
+XB vdd 0 nb pb numir_bias
+XDUT imp vcon sh vdd 0 nb pb numir_shaper
+XDRV sh ant vdd 0 nb pb numir_driver
+RL ant 0 50
+CL ant 0 200f
 
 .control
 set num_threads=1
-op
-* A2: gm from the transistor's operating point; its drain DC
-let gm2 = @n.xa.xma2.nsg13_lv_nmos[gm]
-let id2 = v(xa.d2)
-let gm2ms = gm2*1e3
-echo "a2_gm_ms = $&gm2ms"
-echo "a2_vd = $&id2"
-ac lin 1491 0.1e9 15e9
-let ha = v(sha)/v(impa)
-let hb = v(shb)/v(impb)
-let ma = db(ha)
-let mb = db(hb)
-* peak of |H| (10 MHz grid)
-let ka = 0
-let kb = 0
+save v(imp) v(sh) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4)
+ac dec 200 1e8 1e11
+
+* IMP to SH
+let hsh = v(sh)/v(imp)
+let msh = db(hsh)
+meas ac sh_gain_2g_db find msh at=2e9
+meas ac sh_gain_4g_db find msh at=4e9
+meas ac sh_gain_6g_db find msh at=6.3e9
+meas ac sh_gain_8g_db find msh at=8e9
+let fr = real(frequency)
+let nf = length(fr)
+let ip = 0
 let k = 0
-while k < length(ma)
-  if ma[k] > ma[ka]
-    let ka = k
-  end
-  if mb[k] > mb[kb]
-    let kb = k
+while k < nf
+  if msh[k] > msh[ip]
+    let ip = k
   end
   let k = k + 1
 end
-let h_pk_loaded_db = ma[ka]
-let f_pk_loaded_ghz = real(frequency[ka])/1e9
-let h_pk_unloaded_db = mb[kb]
-let f_pk_unloaded_ghz = real(frequency[kb])/1e9
-echo "h_pk_loaded_db = $&h_pk_loaded_db"
-echo "f_pk_loaded_ghz = $&f_pk_loaded_ghz"
-echo "h_pk_unloaded_db = $&h_pk_unloaded_db"
-echo "f_pk_unloaded_ghz = $&f_pk_unloaded_ghz"
-meas ac h2_loaded_db find ma at=2e9
-meas ac h4_loaded_db find ma at=4e9
-meas ac h6_loaded_db find ma at=6e9
-meas ac h8_loaded_db find ma at=8e9
-meas ac h2_unloaded_db find mb at=2e9
-meas ac h4_unloaded_db find mb at=4e9
-meas ac h6_unloaded_db find mb at=6e9
-meas ac h8_unloaded_db find mb at=8e9
-* A2 stage, gate G2 to drain D2: Z_d = -H_d / gm, Y_d = 1/Z_d holds everything on D2
-* (both transistors' junctions and overlaps, the divider, the wire load and the C3-R3 section)
-let hd = v(xa.d2)/v(xa.g2)
-let yd = -op1.gm2/hd
-let rod = 1/real(yd)
-let cd = imag(yd)/(2*pi*frequency)
-let gd = mag(hd)
-meas ac a2_gain_1g find gd at=1e9
-meas ac a2_gain_6g find gd at=6e9
-* 6 GHz is index 590 of the 10 MHz grid
-let a2_rd_6g = real(rod[590])
-let a2_cd_6g = real(cd[590])
-let a2_cd_ff = a2_cd_6g*1e15
-echo "a2_rd_6g_ohm = $&a2_rd_6g"
+let shaper_ac_peak_ghz = fr[ip]/1e9
+let shaper_ac_peak_db = msh[ip]
+echo "shaper_ac_peak_ghz = $&shaper_ac_peak_ghz"
+echo "shaper_ac_peak_db = $&shaper_ac_peak_db"
 
-let a2_gm_over_c_grad = op1.gm2/a2_cd_6g/1e9
-let a2_gbw_ghz = op1.gm2/(2*pi*a2_cd_6g)/1e9
-let g3db = a2_gain_1g/sqrt(2)
-meas ac a2_f3db when gd=g3db fall=1
-let a2_f3db_ghz = a2_f3db/1e9
-echo "a2_cd_ff = $&a2_cd_ff"
-echo "a2_gm_over_c_grad_s = $&a2_gm_over_c_grad"
-echo "a2_gbw_ghz = $&a2_gbw_ghz"
-echo "a2_f3db_ghz = $&a2_f3db_ghz"
+* section k: phase lead of v(G_k)/v(input node) falls to 45 degrees at its corner
+let hs1 = v(xdut.g1)/v(imp)
+let hs2 = v(xdut.g2)/v(xdut.d1)
+let hs3 = v(xdut.g3)/v(xdut.d2)
+let hs4 = v(xdut.g4)/v(xdut.d3)
+let hs5 = v(sh)/v(xdut.d4)
+* stage k: gate to drain, magnitude and its -3 dB point from 0.5 GHz
+let ha1 = mag(v(xdut.d1)/v(xdut.g1))
+let ha2 = mag(v(xdut.d2)/v(xdut.g2))
+let ha3 = mag(v(xdut.d3)/v(xdut.g3))
+let ha4 = mag(v(xdut.d4)/v(xdut.g4))
+* a crossing not found prints 0 (searched by index, so no measure can fail silently)
+foreach k 1 2 3 4 5
+  let ph = 180/pi*cph(hs$k)
+  let ph = ph - 360*floor((ph[0] - 90 + 180)/360)
+  let fc = 0
+  let j = 1
+  while j < nf
+    if ph[j] < 45
+      let fc = fr[j-1] + (fr[j] - fr[j-1])*(ph[j-1] - 45)/(ph[j-1] - ph[j])
+      break
+    end
+    let j = j + 1
+  end
+  let cghz = fc/1e9
+  echo "shaper_corner_{$k}_ghz = $&cghz"
+end
+
+* 0.5 GHz is index 140 of the grid (200 points a decade from 0.1 GHz)
+foreach k 1 2 3 4
+  let hk = ha$k
+  let a0 = hk[140]
+  let a3 = a0/sqrt(2)
+  let fp = 0
+  let j = 141
+  while j < nf
+    if hk[j] < a3
+      let fp = fr[j-1] + (fr[j] - fr[j-1])*(hk[j-1] - a3)/(hk[j-1] - hk[j])
+      break
+    end
+    let j = j + 1
+  end
+  let pghz = fp/1e9
+  let gbw = a0*fp/1e9
+  echo "shaper_gain_{$k} = $&a0"
+  echo "shaper_pole_{$k}_ghz = $&pghz"
+  echo "shaper_gbw_{$k}_ghz = $&gbw"
+end
 .endc
 .end

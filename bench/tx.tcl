@@ -33,9 +33,9 @@ namespace eval ::numir::tx {
     # Nodes whose swing the records report around the judged pulse (design review R1: each amplifier gate and
     # drain, SH and ANT against its bias window), as NAME NET pairs.
     variable swing_nodes {
-        g1 xtx.xshaper.g1  d1 xtx.xshaper.d1  g2 xtx.xshaper.g2  d2 xtx.xshaper.d2
-        g3 xtx.xshaper.g3  d3 xtx.xshaper.d3  g4 xtx.xshaper.g4  d4 xtx.xshaper.d4
-        sh xtx.sh  imp xtx.imp  ant ant
+        g1 @.xshaper.g1  d1 @.xshaper.d1  g2 @.xshaper.g2  d2 @.xshaper.d2
+        g3 @.xshaper.g3  d3 @.xshaper.d3  g4 @.xshaper.g4  d4 @.xshaper.d4
+        sh @.sh  imp @.imp  ant ant
     }
 }
 source [file join $::numir::tx::here levels.tcl]
@@ -64,10 +64,29 @@ proc ::numir::tx::data_pwl {bits vdd} {
     return "pwl([join $pts { }])"
 }
 
-# The deck of one transient of the whole circuit: bits at V_CON = vcon with trim code vn. It writes TAG.ant.txt
-# and TAG.imp.txt and prints the mean supply current over the span of the first five bits.
-proc ::numir::tx::deck {tag bits vcon vn} {
-    variable t_first; variable t_bit; variable tstep_max; variable root
+# The PWL of DQ as numir_ctrl drives it: it changes on the falling CLK edge half a period before each firing edge.
+proc ::numir::tx::dq_pwl {bits vdd} {
+    variable t_first; variable t_bit
+    set pts [list 0 0]
+    set level 0
+    set j 0
+    foreach b [split $bits ""] {
+        set t [expr {$t_first + $j * $t_bit - 0.5 * $t_bit}]
+        set v [expr {$b ? $vdd : 0.0}]
+        if {$v != $level} {
+            lappend pts [format %.4e $t] $level [format %.4e [expr {$t + 80e-12}]] $v
+            set level $v
+        }
+        incr j
+    }
+    return "pwl([join $pts { }])"
+}
+
+# The deck of one transient: bits at V_CON = vcon with trim code vn. A record carries the logic; a trim trial
+# (logic 0) drives DQ through 50 ohm in its place. The chip is powered through the package model. It writes
+# TAG.ant.txt, TAG.imp.txt and TAG.nodes.txt and prints the mean supply current over the first five bits.
+proc ::numir::tx::deck {tag bits vcon vn {logic 1}} {
+    variable t_first; variable t_bit; variable tstep_max; variable root; variable package
     set dir [env SIGNOFF_DIR]
     set vdd [env SIGNOFF_VDD]
     set nb [string length $bits]
@@ -80,22 +99,29 @@ proc ::numir::tx::deck {tag bits vcon vn} {
     puts $f ".include [env SIGNOFF_HEADER]"
     puts $f ".include [env SIGNOFF_NETLIST]"
     puts $f ".include $root/cells/numir_tx.spice"
-    puts $f "Vdd vdd 0 $vdd"
-    puts $f "* CLK 200 MHz, 80 ps edges, through 50 ohm; rising edges at 1 ns + k x 5 ns"
+    puts $f ".include $root/bench/package.spice"
+    puts $f "Vdd vdd_board 0 $vdd"
+    puts $f "Xpkg vdd_board 0 vdd vss numir_package"
     puts $f "Vclk clk_s 0 pulse(0 $vdd 1n 80p 80p 2.42n 5n)"
     puts $f "Rclk clk_s clk 50"
-    puts $f "Vdata data_s 0 [data_pwl $bits $vdd]"
-    puts $f "Rdata data_s data 50"
-    puts $f "Vtest test_s 0 0"
-    puts $f "Rtest test_s test 50"
-    puts $f "* reset asserted at power-up, released at 2 ns"
-    puts $f "Vrst rst_s 0 pwl(0 0 2n 0 2.08n $vdd)"
-    puts $f "Rrst rst_s rst_n 50"
     puts $f "Vvcon vcon 0 $vcon"
     puts $f "Vvn vn 0 $vn"
     puts $f "Vvp vp 0 [expr {$vdd - $vn}]"
-    puts $f "Xtx vdd 0 clk data test rst_n vcon vn vp ant numir_tx"
-    puts $f "* the pad and the 50 ohm antenna port"
+    if {$logic} {
+        puts $f "Vdata data_s 0 [data_pwl $bits $vdd]"
+        puts $f "Rdata data_s data 50"
+        puts $f "Vtest test_s 0 0"
+        puts $f "Rtest test_s test 50"
+        puts $f "Vrst rst_s 0 pwl(0 0 2n 0 2.08n $vdd)"
+        puts $f "Rrst rst_s rst_n 50"
+        puts $f "Xtx vdd vss clk data test rst_n vcon vn vp ant numir_tx"
+        set pre xtx.xanalog
+    } else {
+        puts $f "Vdq dq_s 0 [dq_pwl $bits $vdd]"
+        puts $f "Rdq dq_s dq 50"
+        puts $f "Xtx vdd vss clk dq vcon vn vp ant numir_analog"
+        set pre xtx
+    }
     puts $f "Rant ant 0 50"
     puts $f "Cpad ant 0 200f"
     puts $f ".tran 1p [format %.4e $tstop] 0 [format %.4e $tstep_max]"
@@ -103,13 +129,13 @@ proc ::numir::tx::deck {tag bits vcon vn} {
     puts $f "set num_threads=1"
     variable swing_nodes
     set probes {}
-    foreach {name net} $swing_nodes { lappend probes "v($net)" }
-    puts $f "save v(ant) v(xtx.imp) i(vdd) [join $probes { }]"
+    foreach {name net} $swing_nodes { lappend probes "v([string map [list @ $pre] $net])" }
+    puts $f "save v(ant) v($pre.imp) i(vdd) [join $probes { }]"
     puts $f "run"
     puts $f "meas tran iavg avg i(vdd) from=[format %.4e $i_from] to=[format %.4e $i_to]"
     puts $f "print iavg"
     puts $f "wrdata [file join $dir $tag.ant.txt] v(ant)"
-    puts $f "wrdata [file join $dir $tag.imp.txt] v(xtx.imp)"
+    puts $f "wrdata [file join $dir $tag.imp.txt] v($pre.imp)"
     puts $f "wrdata [file join $dir $tag.nodes.txt] [join $probes { }]"
     puts $f ".endc"
     puts $f ".end"
@@ -146,10 +172,24 @@ proc ::numir::tx::simulate {tags} {
 
 # The pulse fired by bit j, measured by the rows' procedure: search window from 0.5 ns before its firing edge to
 # 2.5 ns after it; the slot is then centred on the pulse's energy centroid.
-proc ::numir::tx::judge {wave j} {
+proc ::numir::tx::judge {wave j {with_order 0}} {
     variable t_first; variable t_bit
     set te [expr {$t_first + $j * $t_bit}]
-    return [::numir::meas::pulse $wave [expr {$te - 0.5e-9}] [expr {$te + 2.5e-9}]]
+    return [::numir::meas::pulse $wave [expr {$te - 0.5e-9}] [expr {$te + 2.5e-9}] $with_order]
+}
+
+# The clock-aligned background of a record: the mean of its zero-bit periods, each from half a period before
+# its firing edge. Returns {background corrected_wave}.
+proc ::numir::tx::clean {wave bits} {
+    variable t_first; variable t_bit
+    set starts {}
+    set j 0
+    foreach b [split $bits ""] {
+        if {!$b} { lappend starts [expr {$t_first + ($j - 0.5) * $t_bit}] }
+        incr j
+    }
+    set bg [::numir::meas::background $wave $starts]
+    return [list $bg [::numir::meas::subtract $wave $bg [expr {$t_first - 0.5 * $t_bit}]]]
 }
 
 # Peak to peak of the raw waveform in bit j's period (from 1 ns before its firing edge to 4 ns after).
@@ -242,11 +282,12 @@ proc ::numir::tx::trials {first vns} {
     variable vcon_high
     set tags {}
     set k $first
-    foreach vn $vns { lappend tags [deck trim$k 0111 $vcon_high $vn]; incr k }
+    foreach vn $vns { lappend tags [deck trim$k 0111 $vcon_high $vn 0]; incr k }
     set out {}
     set k $first
     foreach res [simulate $tags] vn $vns {
         lassign $res ant imp
+        lassign [clean $ant 0111] bg ant
         set m [judge $ant 3]
         set w [fwhm $imp 3]
         set f [expr {[dict get $m peak_ghz] * 1e9}]
@@ -317,9 +358,12 @@ proc ::numir::tx::run {} {
     lassign $rh ant_h imp_h iavg_h
     lassign $rl ant_l imp_l iavg_l
     set errs [expr {[bit_errors $ant_h $bits] + [bit_errors $ant_l $bits]}]
-    # The judged pulse: the third one of the run of five.
-    set mh [judge $ant_h 2]
-    set ml [judge $ant_l 2]
+
+    # judged pulse: the third of the five ones, background removed
+    lassign [clean $ant_h $bits] bg_h ant_h
+    lassign [clean $ant_l $bits] bg_l ant_l
+    set mh [judge $ant_h 2 1]
+    set ml [judge $ant_l 2 1]
     set out [dict create bit_errors $errs]
     # The V_CON-high pulse carries the rows: a band edge that cannot be found fails the run, after the other
     # figures are printed. The V_CON-low band figures are information only and are left out with a note.
@@ -331,7 +375,22 @@ proc ::numir::tx::run {} {
             lappend missing "$k: [dict get $mh band_error]"
         }
     }
-    dict set out e2g_suppression_db [::numir::meas::e2g_suppression $mh $ml]
+    if {[catch {::numir::meas::e2g_suppression $mh $ml} e2g]} {
+        lappend missing "e2g_suppression_db: $e2g"
+    } else {
+        dict set out e2g_suppression_db $e2g
+    }
+    dict set out rel2g_bound_db [dict get $mh rel2g_bound_db]
+    dict set out rel2g_bound_low_db [dict get $ml rel2g_bound_db]
+    dict set out feedthrough_mv [expr {1e3 * [::numir::meas::background_pp $bg_h]}]
+    dict set out feedthrough_low_mv [expr {1e3 * [::numir::meas::background_pp $bg_l]}]
+    dict set out order_high [dict get $mh order]
+    dict set out order_low [dict get $ml order]
+    dict set out order_high_sigma_ps [dict get $mh sigma_ps]
+    dict set out order_low_sigma_ps [dict get $ml sigma_ps]
+    dict set out order_high_residual [dict get $mh residual]
+    dict set out order_low_residual [dict get $ml residual]
+    dict set out order_step [expr {[dict get $mh order] - [dict get $ml order]}]
     # Mean supply power over the all-ones span; the source's current flows into its + node, hence the sign.
     dict set out power_mw [expr {-1e3 * $iavg_h * $vdd}]
     dict set out vn_trim_v $vn
@@ -356,7 +415,7 @@ proc ::numir::tx::run {} {
     }
     dict set out tx_seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
     dict for {k v} $out { puts [format "%s = %.6g" $k $v] }
-    if {[llength $missing]} { error "tx: V_CON-high pulse: [join $missing {; }]" }
+    if {[llength $missing]} { error "tx: [join $missing {; }]" }
 }
 
 # The trim sweep (design review R5): the burst 0111 at V_CON high for n codes evenly over [VN_MIN, VDD], two at a
@@ -370,11 +429,12 @@ proc ::numir::tx::sweep {n} {
             if {$i >= $n} break
             set vn [expr {$vn_min + $i * ($vdd - $vn_min) / ($n - 1)}]
             lappend vns $vn
-            lappend tags [deck sweep$i 0111 $vcon_high $vn]
+            lappend tags [deck sweep$i 0111 $vcon_high $vn 0]
         }
         set i $k
         foreach res [simulate $tags] vn $vns {
             lassign $res ant imp
+            lassign [clean $ant 0111] bg ant
             set m [judge $ant 3]
             set w [fwhm $imp 3]
             puts [format "vn_code_%d_v = %.4f" $i $vn]

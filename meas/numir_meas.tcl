@@ -17,6 +17,7 @@ namespace eval ::numir::meas {
     variable prf_hz     200e6    ;# pulse rate
     variable end_tol    0.005    ;# slot ends within 0.5% of the peak
     variable base_clear 1e-9     ;# each baseline window at least this far from the centroid
+    variable bound_2g_db 0.5     ;# the largest move of the 2 GHz reading that a slot's ends may allow
 }
 
 # Read a waveform file: lines "t v" (or ngspice wrdata "t v t v2 ..."; column COL of the values, from 1).
@@ -120,12 +121,18 @@ proc ::numir::meas::slot {wave w0 w1} {
     foreach v [lrange $x end-[expr {$ne - 1}] end] { set b2 [expr {$b2 + $v}] }
     set b1 [expr {$b1 / $ne}]; set b2 [expr {$b2 / $ne}]
     set base [expr {($b1 + $b2) / 2}]
+
+    # Baseline is the line through both end windows, so a drift leaves nothing behind.
+    set ka [expr {($ne - 1) / 2.0}]
+    set kb [expr {$n - 1 - $ka}]
     set y {}
     set peak 0.0
+    set k 0
     foreach v $x {
-        set d [expr {$v - $base}]
+        set d [expr {$v - $b1 - ($b2 - $b1) * ($k - $ka) / ($kb - $ka)}]
         lappend y $d
         if {abs($d) > $peak} { set peak [expr {abs($d)}] }
+        incr k
     }
     if {$peak <= 0.0} { error "numir_meas: flat slot, no pulse" }
     foreach bx [list $b1 $b2] {
@@ -134,8 +141,63 @@ proc ::numir::meas::slot {wave w0 w1} {
                        [expr {100.0 * abs($bx - $base) / $peak}] [expr {100.0 * $end_tol}]]
         }
     }
-    return [dict create t0 $t0 dt $step_s x $y baseline $base centroid $tc]
+    return [dict create t0 $t0 dt $step_s x $y baseline $base centroid $tc ends [expr {$b2 - $b1}] \
+                ka $ka kb $kb]
 }
+
+# ---- Background of the record ----------------------------------------------------------------------------
+
+# Clock-aligned mean of the zero-bit periods: the periods start at each time in starts and last one pulse period.
+# Returns {dt samples}, the background on a 1 ps grid from the start of a period.
+proc ::numir::meas::background {wave starts} {
+    variable step_s; variable prf_hz
+    lassign $wave ts vs
+    if {[llength $starts] == 0} { error "numir_meas: no zero-bit period for the background" }
+    set n [expr {int(round(1.0 / $prf_hz / $step_s))}]
+    set sum {}
+    for {set k 0} {$k < $n} {incr k} { lappend sum 0.0 }
+    foreach t0 $starts {
+        set t1 [expr {$t0 + ($n - 1) * $step_s}]
+        if {$t0 < [lindex $ts 0] || $t1 > [lindex $ts end]} {
+            error "numir_meas: zero-bit period $t0 s is not inside the waveform"
+        }
+        set x [resample $ts $vs $t0 $step_s $n]
+        set acc {}
+        foreach a $sum v $x { lappend acc [expr {$a + $v}] }
+        set sum $acc
+    }
+    set m [llength $starts]
+    set out {}
+    foreach a $sum { lappend out [expr {$a / $m}] }
+    return [list $step_s $out]
+}
+
+# Peak to peak of a background, in V.
+proc ::numir::meas::background_pp {bg} {
+    set sorted [lsort -real [lindex $bg 1]]
+    return [expr {[lindex $sorted end] - [lindex $sorted 0]}]
+}
+
+# The waveform less its background, which repeats every pulse period from the clock-aligned time tref.
+proc ::numir::meas::subtract {wave bg tref} {
+    lassign $wave ts vs
+    lassign $bg dt b
+    set n [llength $b]
+    set period [expr {$n * $dt}]
+    set out {}
+    foreach t $ts v $vs {
+        set u [expr {fmod($t - $tref, $period)}]
+        if {$u < 0} { set u [expr {$u + $period}] }
+        set k [expr {int($u / $dt)}]
+        set r [expr {$u / $dt - $k}]
+        set k1 [expr {($k + 1) % $n}]
+        set k [expr {$k % $n}]
+        lappend out [expr {$v - ((1.0 - $r) * [lindex $b $k] + $r * [lindex $b $k1])}]
+    }
+    return [list $ts $out]
+}
+
+# ---- Spectrum ---------------------------------------------------------------------------------------------
 
 # |V(f)|^2 of the slot at frequency f (V in V s), by a rotating phasor over the 1 ps samples.
 proc ::numir::meas::dft_mag2 {x dt f} {
@@ -172,6 +234,33 @@ proc ::numir::meas::spectrum {slot} {
         lappend psd [psd_dbm_mhz [dft_mag2 $x $dt $f]]
     }
     return [dict create fs $fs psd $psd]
+}
+
+# The largest error in dB that a step of the slot's end difference, anywhere in the slot, can put on the PSD at
+# f once the line baseline is removed. The step and the line it leaves give A exp(-jwt_s) - B, whose largest
+# magnitude over t_s is |A| + |B|.
+proc ::numir::meas::step_bound_db {slot f} {
+    set x [dict get $slot x]; set dt [dict get $slot dt]
+    set d [expr {abs([dict get $slot ends])}]
+    if {$d == 0.0} { return 0.0 }
+    set n [llength $x]
+    set ka [dict get $slot ka]; set kb [dict get $slot kb]
+    set w [expr {2.0 * acos(-1) * $f}]
+    set span [expr {($n - 1) * $dt}]
+    set re 0.0; set im 0.0
+    for {set k 0} {$k < $n} {incr k} {
+        set r [expr {($k - $ka) / ($kb - $ka)}]
+        set re [expr {$re + $r * cos($w * $k * $dt)}]
+        set im [expr {$im - $r * sin($w * $k * $dt)}]
+    }
+    set re [expr {$re * $dt}]; set im [expr {$im * $dt}]
+    # B = exp(-jwT)/(jw) + line
+    set bre [expr {-sin($w * $span) / $w + $re}]
+    set bim [expr {-cos($w * $span) / $w + $im}]
+    set e [expr {$d * (1.0 / $w + hypot($bre, $bim))}]
+    set v [expr {sqrt([dft_mag2 $x $dt $f])}]
+    if {$e >= $v} { return Inf }
+    return [expr {20.0 * log10(($v + $e) / $v)}]
 }
 
 # PSD at one frequency (dBm/MHz), for the 2 GHz reading.
@@ -256,11 +345,85 @@ proc ::numir::meas::duration {slot} {
     return [expr {$t95 - $t5}]
 }
 
+# ---- Order of the pulse ----------------------------------------------------------------------------------
+
+proc ::numir::meas::hermite {n x} {
+    set h0 1.0; set h1 $x
+    if {$n == 0} { return $h0 }
+    for {set k 1} {$k < $n} {incr k} {
+        set h2 [expr {$x * $h1 - $k * $h0}]
+        set h0 $h1; set h1 $h2
+    }
+    return $h1
+}
+
+# Unexplained energy fraction of samples x (times ts) by the order-n derivative of width sigma centred at tc,
+# with its best amplitude: {residual amplitude}.
+proc ::numir::meas::fit_residual {ts x n sigma tc} {
+    set xg 0.0; set gg 0.0; set xx 0.0
+    foreach t $ts v $x {
+        set u [expr {($t - $tc) / $sigma}]
+        if {abs($u) > 12.0} { set xx [expr {$xx + $v * $v}]; continue }
+        set g [expr {[hermite $n $u] * exp(-0.5 * $u * $u)}]
+        set xg [expr {$xg + $v * $g}]
+        set gg [expr {$gg + $g * $g}]
+        set xx [expr {$xx + $v * $v}]
+    }
+    if {$gg <= 0.0 || $xx <= 0.0} { return [list 1.0 0.0] }
+    return [list [expr {1.0 - $xg * $xg / ($xx * $gg)}] [expr {$xg / $gg}]]
+}
+
+# The Gaussian-derivative order from 1 to 8 that fits the slot best in least squares, each order with its own
+# width and centre: a dict with order, sigma_ps, shift_ps (from the energy centroid), sign and residual.
+proc ::numir::meas::order_fit {slot} {
+    set x [dict get $slot x]; set dt [dict get $slot dt]
+    set t0 [dict get $slot t0]; set tc [dict get $slot centroid]
+    set ts {}; set xs {}
+    set k 0
+    foreach v $x {
+        set t [expr {$t0 + $k * $dt}]
+        if {abs($t - $tc) <= 1.5e-9 && $k % 2 == 0} { lappend ts $t; lappend xs $v }
+        incr k
+    }
+    if {[llength $xs] < 100} { error "numir_meas: too few samples for the order fit" }
+    lassign [peak [spectrum $slot]] fpk
+    set best ""
+    for {set n 1} {$n <= 8} {incr n} {
+        set s0 [expr {sqrt($n) / (2.0 * acos(-1) * $fpk)}]
+        set bs $s0; set bc $tc
+        set br [lindex [fit_residual $ts $xs $n $bs $bc] 0]
+
+        # coarse grid, then two rounds of shrinking steps
+        foreach f {0.6 0.7 0.8 0.9 1.1 1.25 1.4 1.6} {
+            foreach dc {-60e-12 -30e-12 0.0 30e-12 60e-12} {
+                set r [lindex [fit_residual $ts $xs $n [expr {$s0 * $f}] [expr {$tc + $dc}]] 0]
+                if {$r < $br} { set br $r; set bs [expr {$s0 * $f}]; set bc [expr {$tc + $dc}] }
+            }
+        }
+        set ds [expr {0.05 * $bs}]; set dc 15e-12
+        for {set round 0} {$round < 6} {incr round} {
+            foreach {ps pc} [list $ds 0 -$ds 0 0 $dc 0 -$dc] {
+                set r [lindex [fit_residual $ts $xs $n [expr {$bs + $ps}] [expr {$bc + $pc}]] 0]
+                if {$r < $br} { set br $r; set bs [expr {$bs + $ps}]; set bc [expr {$bc + $pc}] }
+            }
+            set ds [expr {$ds / 2}]; set dc [expr {$dc / 2}]
+        }
+        set a [lindex [fit_residual $ts $xs $n $bs $bc] 1]
+        if {$best eq "" || $br < [dict get $best residual]} {
+            set best [dict create order $n sigma_ps [expr {$bs * 1e12}] shift_ps [expr {($bc - $tc) * 1e12}] \
+                          sign [expr {$a < 0 ? -1 : 1}] residual $br]
+        }
+    }
+    return $best
+}
+
+# ---- Figures of a pulse -----------------------------------------------------------------------------------
+
 # All figures of one pulse found in the search window [w0, w1] of a waveform {ts vs}: a dict in the architecture's
 # units (GHz, dBm/MHz, mV, ns, dB), with rel2g_db = PSD(2 GHz) - PSD(peak).
 # Where the spectrum does not cross the peak less 10 dB on the grid, the band figures are left out and the reason
 # is kept under band_error; a caller that needs them must fail.
-proc ::numir::meas::pulse {wave w0 w1} {
+proc ::numir::meas::pulse {wave w0 w1 {with_order 0}} {
     set s [slot $wave $w0 $w1]
     set spec [spectrum $s]
     lassign [peak $spec] fpk ppk
@@ -271,7 +434,12 @@ proc ::numir::meas::pulse {wave w0 w1} {
         vpp_mv [expr {1e3 * [vpp $s]}] \
         duration_ns [expr {1e9 * [duration $s]}] \
         rel2g_db [expr {$p2 - $ppk}] \
+        rel2g_bound_db [step_bound_db $s 2e9] \
         centroid_ns [expr {1e9 * [dict get $s centroid]}]]
+    if {$with_order} {
+        set fit [order_fit $s]
+        foreach k {order sigma_ps shift_ps sign residual} { dict set out $k [dict get $fit $k] }
+    }
     if {[catch {band10 $spec} edges]} {
         dict set out band_error $edges
     } else {
@@ -285,7 +453,15 @@ proc ::numir::meas::pulse {wave w0 w1} {
 
 
 # e2g_suppression_db: (PSD(2 GHz) - peak) at V_CON low minus the same at V_CON high, from two pulse dicts.
+# A slot whose ends could move its 2 GHz reading by more than 0.5 dB is refused.
 proc ::numir::meas::e2g_suppression {high low} {
+    variable bound_2g_db
+    foreach m [list $high $low] {
+        if {[dict get $m rel2g_bound_db] > $bound_2g_db} {
+            error [format "numir_meas: the slot ends could move the 2 GHz reading by %.2f dB (limit %.1f dB)" \
+                       [dict get $m rel2g_bound_db] $bound_2g_db]
+        }
+    }
     return [expr {[dict get $low rel2g_db] - [dict get $high rel2g_db]}]
 }
 

@@ -101,6 +101,77 @@ test step-refused {R6: a sixth-order pulse plus a 3% step is refused, or its e2g
     set verdict
 } -result 1
 
+test psd-typed {a 1 V, 100 ps rectangle reads its typed-in PSD: -40.970 dBm/MHz at 0.1 GHz, -44.892 at 5 GHz} -body {
+    # |V(f)| = A tau |sinc(pi f tau)|; 2 |V|^2 / 50 ohm x 200 MHz, in dBm/MHz
+    set ts {}; set vs {}
+    for {set k 0} {$k <= 20000} {incr k} {
+        set t [expr {$k * 1e-12}]
+        lappend ts $t
+        lappend vs [expr {$k >= 10000 && $k < 10100 ? 1.0 : 0.0}]
+    }
+    set s [::numir::meas::slot [list $ts $vs] 8e-9 12e-9]
+    set spec [::numir::meas::spectrum $s]
+    set p01 [lindex [dict get $spec psd] 0]
+    set p5 [::numir::meas::psd_at $s 5e9]
+    list [expr {abs($p01 - -40.970) < 0.02}] [expr {abs($p5 - -44.892) < 0.02}]
+} -result {1 1}
+
+test order-known {the fitted order and width of analytic pulses of order 2, 3, 5 and 6} -body {
+    set out {}
+    foreach n {2 3 5 6} {
+        set sig [expr {sqrt($n) / (2 * $pi * 6.3e9)}]
+        lassign [pulse_of $n $sig] w a
+        set fit [::numir::meas::order_fit [::numir::meas::slot $w 8e-9 12e-9]]
+        lappend out [dict get $fit order] [expr {abs([dict get $fit sigma_ps] / ($sig * 1e12) - 1) < 0.01}]
+    }
+    set out
+} -result {2 1 3 1 5 1 6 1}
+
+test order-halved-width {a fifth-order pulse of half the width fits order 5 at half the width} -body {
+    lassign [pulse_of 5 [expr {$sig5 / 2}]] w a
+    set fit [::numir::meas::order_fit [::numir::meas::slot $w 8e-9 12e-9]]
+    list [dict get $fit order] [expr {abs([dict get $fit sigma_ps] / ($sig5 * 0.5e12) - 1) < 0.01}]
+} -result {5 1}
+
+test order-sign {a sixth-order pulse and its negative fit with opposite signs} -body {
+    set sig6 [expr {sqrt(6.0) / (2 * $pi * 6.3e9)}]
+    lassign [pulse_of 6 $sig6] w a
+    lassign $w ts vs
+    set neg {}
+    foreach v $vs { lappend neg [expr {-$v}] }
+    set p [::numir::meas::order_fit [::numir::meas::slot $w 8e-9 12e-9]]
+    set q [::numir::meas::order_fit [::numir::meas::slot [list $ts $neg] 8e-9 12e-9]]
+    list [dict get $p order] [dict get $q order] [expr {[dict get $p sign] * [dict get $q sign]}]
+} -result {6 6 -1}
+
+# A step or a drift that the end rule accepts moves the 2 GHz reading by at most 0.5 dB, or the e2g figure is refused.
+proc two_ghz_verdict {ts vs ref} {
+    if {[catch {::numir::meas::pulse [list $ts $vs] 8e-9 12e-9} m]} {
+        return [expr {[string match "*slot ends differ*" $m] ? "refused" : "error: $m"}]
+    }
+    if {[catch {::numir::meas::e2g_suppression $m $m}]} { return refused }
+    return [expr {abs([dict get $m rel2g_db] - [dict get $ref rel2g_db]) <= 0.5 ? "held" : "moved"}]
+}
+
+test step-drift-2ghz {steps of 0.01-1% of the peak at five places and a drift: the 2 GHz reading held or refused} -body {
+    set sig6 [expr {sqrt(6.0) / (2 * $pi * 6.3e9)}]
+    lassign [pulse_of 6 $sig6] w6 a6
+    set m6 [::numir::meas::pulse $w6 8e-9 12e-9]
+    lassign $w6 ts vs
+    set out {}
+    foreach frac {0.0001 0.003 0.009} {
+        foreach tstep {8.5e-9 9.9e-9 10.05e-9 10.3e-9 11.5e-9} {
+            set v2 {}
+            foreach t $ts v $vs { lappend v2 [expr {$t > $tstep ? $v + $frac * 0.3 : $v}] }
+            lappend out [two_ghz_verdict $ts $v2 $m6]
+        }
+        set v2 {}
+        foreach t $ts v $vs { lappend v2 [expr {$v + $frac * 0.3 * ($t - 7.5e-9) / 5e-9}] }
+        lappend out [two_ghz_verdict $ts $v2 $m6]
+    }
+    list [lsearch -all -inline -not -regexp $out {^(held|refused)$}] [lindex $out 0]
+} -result {{} held}
+
 test empty-refused {an empty waveform fails} -body {
     ::numir::meas::read_wave [file join $here cases empty.txt]
 } -returnCodes error -match glob -result {*empty waveform*}

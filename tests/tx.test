@@ -140,4 +140,40 @@ test missing-env {the bench refuses to run outside signoff} -body {
     ::numir::tx::env SIGNOFF_DIR
 } -returnCodes error -match glob -result {*SIGNOFF_DIR is not set*}
 
+
+# A periodic artefact at +-2.5 ns of every firing edge (the falling CLK edge's feedthrough), 4 mV of a bipolar
+# blip in every period: the background removal gives back the clean pulse's figures, and prints the artefact.
+proc with_artefact {wave} {
+    lassign $wave ts vs
+    set tf $::numir::tx::t_first; set tb $::numir::tx::t_bit
+    set out {}
+    foreach t $ts v $vs {
+        set u [expr {fmod($t - $tf + 2.5e-9, $tb) - 0.1e-9}]
+        set x [expr {$u / 30e-12}]
+        lappend out [expr {$v + 0.0033 * $x * exp(-0.5 * $x * $x)}]
+    }
+    return [list $ts $out]
+}
+
+test background-artefact {a periodic artefact is removed: e2g within 0.5 dB, the peak within 0.5%, feedthrough read; unremoved it corrupts the reading} -body {
+    set bits 1111101001
+    set amps {}
+    foreach b [split $bits ""] { lappend amps [expr {$b ? 0.15 : 0}] }
+    set clean [record $amps]
+    set dirty [with_artefact $clean]
+    set m0 [::numir::tx::judge $clean 2]
+    lassign [::numir::tx::clean $dirty $bits] bg fixed
+    set m1 [::numir::tx::judge $fixed 2]
+    set ft [expr {1e3 * [::numir::meas::background_pp $bg]}]
+    set raw [expr {[catch {::numir::tx::judge $dirty 2} mr] ? "refused" : \
+        (abs([dict get $mr rel2g_db] - [dict get $m0 rel2g_db]) > 0.5 ? "moved" : "held")}]
+    list [expr {abs([dict get $m1 rel2g_db] - [dict get $m0 rel2g_db]) < 0.5}] \
+         [expr {abs([dict get $m1 peak_ghz] / [dict get $m0 peak_ghz] - 1) < 0.005}] \
+         [expr {abs($ft - 4.0) < 0.2}] [expr {$raw ne "held"}]
+} -result {1 1 1 1}
+
+test background-needs-zero {a record with no zero bit has no background, and says so} -body {
+    ::numir::tx::clean [record {0.15 0.15 0.15}] 111
+} -returnCodes error -match glob -result {*no zero-bit period*}
+
 cleanupTests
