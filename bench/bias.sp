@@ -3,7 +3,9 @@ bias: numir_bias through the package, read by a test NMOS and a test PMOS at 0.6
 * gate on PBIAS. Both drains are held at 0.6 V above the chip's VSS.
 * Prints: bias_current_ma (numir_bias alone), v_nbias, v_pbias, test_nmos_id_ua_per_um, test_nmos_gm_ms,
 * test_pmos_id_ua_per_um; from a supply ramp (0 to vdd in 100 ns, 1 us) bias_settle_ns, counted from the end of the
-* ramp until NBIAS and PBIAS stay within 2% of their values at 1 us, and bias_end_current_ma.
+* ramp until NBIAS and PBIAS stay within 2% of their values at 1 us, and bias_end_current_ma; from the loop gain T of
+* a broken-loop copy (1 kHz to 30 GHz) bias_loop_t0_db at 1 kHz, bias_loop_fc_mhz, bias_phase_margin_deg and
+* bias_gain_margin_db (at the first -180 deg crossing, else -|T| at 30 GHz).
 
 * ---- supply through the package
 Vsup sup 0 dc {vdd} pwl(0 0 100n {vdd})
@@ -93,15 +95,15 @@ source brk.cir
 alter @vsup[dc] = $supply
 op
 alter @vbrk[acmag] = 1
-ac dec 50 10meg 30g
+ac dec 50 1k 30g
 let vf = v(yb)
 alter @vbrk[acmag] = 0
 alter @ibrk[acmag] = 1
-ac dec 50 10meg 30g
+ac dec 50 1k 30g
 let tloop = 1/(ac2.vf - i(vbrk)) - 1
 let tdb = db(tloop)
 let tph = cph(tloop)*180/pi
-meas ac t0_db find tdb at=10meg
+meas ac t0_db find tdb at=1k
 meas ac fc when tdb=0 fall=1
 meas ac phc find tph at=fc
 let bias_phase_margin_deg = 180 + phc

@@ -89,31 +89,35 @@ C {devices/lab_pin.sym} 1780 200 0 0 {name=l50 sig_type=std_logic lab=ST}
 C {devices/lab_pin.sym} 1820 230 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 200 0 0 {name=l52 sig_type=std_logic lab=VSS}
 T {kick: pulls PG down while ST is high} 1840 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 200 0 0 {name=CN model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 200 0 0 {name=CN model=cap_cmim w=18.26e-6 l=18.26e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 170 0 0 {name=l53 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 2100 230 0 0 {name=l54 sig_type=std_logic lab=VSS}
-T {CN 4 pF: dominant pole of the loop} 2120 140 0 0 0.2 0.2 {}
+T {CN 500 fF: kept small, NBIAS must stay faster than Y} 2120 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 400 0 0 {name=CY model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 370 0 0 {name=l55 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 2100 430 0 0 {name=l56 sig_type=std_logic lab=VSS}
+T {CY 4 pF: dominant pole, below the local MP1 path} 2120 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 0 0 0 {name=CP model=cap_cmim w=18.26e-6 l=18.26e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 -30 0 0 {name=l55 sig_type=std_logic lab=PBIAS}
-C {devices/lab_pin.sym} 2100 30 0 0 {name=l56 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2100 -30 0 0 {name=l57 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 2100 30 0 0 {name=l58 sig_type=std_logic lab=VDD}
 T {CP 500 fF to VDD} 2120 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2400 200 0 0 {name=CWN model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 2400 170 0 0 {name=l57 sig_type=std_logic lab=NBIAS}
-C {devices/lab_pin.sym} 2400 230 0 0 {name=l58 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2400 170 0 0 {name=l59 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 2400 230 0 0 {name=l60 sig_type=std_logic lab=VSS}
 T {wire load} 2420 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2500 200 0 0 {name=CWP model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 2500 170 0 0 {name=l59 sig_type=std_logic lab=PBIAS}
-C {devices/lab_pin.sym} 2500 230 0 0 {name=l60 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2500 170 0 0 {name=l61 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 2500 230 0 0 {name=l62 sig_type=std_logic lab=VSS}
 T {wire load} 2520 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2600 200 0 0 {name=CWY model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 2600 170 0 0 {name=l61 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 2600 230 0 0 {name=l62 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2600 170 0 0 {name=l63 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 2600 230 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {wire load} 2620 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2700 200 0 0 {name=CWG model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 2700 170 0 0 {name=l63 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 2700 230 0 0 {name=l64 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2700 170 0 0 {name=l65 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 2700 230 0 0 {name=l66 sig_type=std_logic lab=VSS}
 T {wire load} 2720 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2400 0 0 0 {name=CBP model=cparasitic C=13f spiceprefix=X}
-C {devices/lab_pin.sym} 2400 -30 0 0 {name=l65 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2400 30 0 0 {name=l66 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2400 -30 0 0 {name=l67 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2400 30 0 0 {name=l68 sig_type=std_logic lab=VSS}
 T {CP bottom plate} 2420 -60 0 0 0.2 0.2 {}
