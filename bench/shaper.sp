@@ -3,7 +3,7 @@ NUMIR shaper bench: numir_impgen -> numir_shaper -> numir_driver, V_CON high and
 * shaper.sp   pulse shaper between the real neighbours, both levels
 * ---------------------------------------------------------------------------------------------
 
-.param vcon_high = 1.0
+.param vcon_high = 1.1
 .param vcon_low  = 0.2
 .param vnmin     = 0.73
 * trim code per supply: 45-58 ps FWHM at every corner (impgen datasheet, trim table)
@@ -46,7 +46,7 @@ CLL antl 0 200f
 .control
 set num_threads=1
 set noaskquit
-save v(imph) v(impl) v(shh) v(shl) i(vshh) i(vshl) v(xh.pg) v(xl.pg)
+save v(imph) v(impl) v(shh) v(shl) i(vshh) i(vshl) v(xh.pg) v(xl.pg) v(xh.px) v(xl.px) v(xh.st) v(xl.st) v(xh.nx) v(xl.nx)
 + v(xh.g1) v(xh.g2) v(xh.g3) v(xh.g4) v(xh.d1) v(xh.d2) v(xh.d3) v(xh.d4)
 + v(xl.g1) v(xl.g2) v(xl.g3) v(xl.g4) v(xl.d1) v(xl.d2) v(xl.d3) v(xl.d4)
 run
@@ -70,6 +70,16 @@ meas tran pgh find v(xh.pg) at=15.9n
 meas tran pgl find v(xl.pg) at=15.9n
 echo "vpg = $&pgh"
 echo "vpg_low = $&pgl"
+meas tran pxh find v(xh.px) at=15.9n
+meas tran pxl find v(xl.px) at=15.9n
+meas tran sth find v(xh.st) at=15.9n
+meas tran nxh find v(xh.nx) at=15.9n
+meas tran nxl find v(xl.nx) at=15.9n
+echo "vpx = $&pxh"
+echo "vpx_low = $&pxl"
+echo "vst = $&sth"
+echo "vnx = $&nxh"
+echo "vnx_low = $&nxl"
 
 * DC level before the judged pulse and extremes in the slot, each gate and drain
 foreach k 1 2 3 4

@@ -3,7 +3,7 @@ NUMIR shaper small-signal bench: IMP->SH and each stage at V_CON high, loaded by
 * shaper_ac.sp   stage corners, drain poles and gain-bandwidth
 * ---------------------------------------------------------------------------------------------
 
-.param vcon_high = 1.0
+.param vcon_high = 1.1
 
 Vsup vdd 0 {vdd}
 Vcon vcon 0 {vcon_high}
@@ -56,30 +56,30 @@ let ha1 = mag(v(xdut.d1)/v(xdut.g1))
 let ha2 = mag(v(xdut.d2)/v(xdut.g2))
 let ha3 = mag(v(xdut.d3)/v(xdut.g3))
 let ha4 = mag(v(xdut.d4)/v(xdut.g4))
-* a crossing not found prints 0 (searched by index, so no measure can fail silently)
+* the highest 45 degree crossing, searched down from 40 GHz (index 520); none found prints 0
 foreach k 1 2 3 4 5
   let ph = 180/pi*cph(hs$k)
-  let ph = ph - 360*floor((ph[0] - 90 + 180)/360)
+  let ph = ph - 360*floor((ph[240] + 90)/360)
   let fc = 0
-  let j = 1
-  while j < nf
-    if ph[j] < 45
+  let j = 520
+  while j > 0
+    if ph[j-1] >= 45 & ph[j] < 45
       let fc = fr[j-1] + (fr[j] - fr[j-1])*(ph[j-1] - 45)/(ph[j-1] - ph[j])
       break
     end
-    let j = j + 1
+    let j = j - 1
   end
   let cghz = fc/1e9
   echo "shaper_corner_{$k}_ghz = $&cghz"
 end
 
-* 0.5 GHz is index 140 of the grid (200 points a decade from 0.1 GHz)
+* reference gain at 1.58 GHz, index 240 of the grid (200 points a decade from 0.1 GHz), above the bias-line coupling
 foreach k 1 2 3 4
   let hk = ha$k
-  let a0 = hk[140]
+  let a0 = hk[240]
   let a3 = a0/sqrt(2)
   let fp = 0
-  let j = 141
+  let j = 241
   while j < nf
     if hk[j] < a3
       let fp = fr[j-1] + (fr[j] - fr[j-1])*(hk[j-1] - a3)/(hk[j-1] - hk[j])
