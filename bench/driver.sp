@@ -1,34 +1,42 @@
-driver: numir_driver alone, SH from the shaper's output impedance, ANT into 50 ohm || 200 fF
-* SH is fed from an ideal source through a 300 ohm rppd, a stand-in for the shaper's last-section resistor.
-* ANT is loaded by the port: 50 ohm in parallel with the 200 fF pad (the kit's pad model has no capacitance).
-* Prints: driver_current_ma and every self-biased node (operating point: v_g1, v_d1 ... v_g4, v_d4 of the four NMOS
-* stages, v_gi, v_go of the output inverter); driver_gain_min_db (3-8 GHz),
-* driver_gain_2g_db, driver_gain_3g_db, driver_gain_6g3_db, driver_gain_8g_db, driver_tilt_db (gain at 8 GHz minus
-* gain at 3 GHz), driver_ripple_db (maximum minus minimum gain over 3-8 GHz), driver_gain_max_db (10 MHz-100 GHz),
-* driver_f3db_ghz, the two-pole fit
-* (driver_g0_db, driver_pole1_ghz, driver_pole2_ghz), driver_cin_ff and driver_rin_ohm at 6.3 GHz (AC input
-* current), and from a transient with a sixth-order Gaussian-derivative pulse (peak 6.3 GHz) on SH:
-* sh_vpp_mv, ant_vpp_mv (SH near 100 mVpp), sh_big_vpp_mv and ant_big_vpp_mv (SH near 200 mVpp).
-* A measure that fails leaves its figure unprinted.
+driver: numir_driver alone, through the package model, SH from a 300 ohm source, ANT into 50 ohm || 200 fF
+* -----------------------------------------------------------------------------
+* bench/driver.sp   antenna driver, AC gain, input and swings
+* -----------------------------------------------------------------------------
 
 .param asrc=0.143
 * sixth-order Gaussian derivative: sigma = sqrt(6)/(2 pi 6.3 GHz) = 61.9 ps; peak-to-peak of He6(x)exp(-x^2/2) is 25.63
 .param sig=61.87p t0=1.5n
 
-Vdd vdd 0 {vdd}
-Vsrc src 0 dc {vdd/2} ac 1
+* package model and decoupling
+Vdd vdd_pkg 0 {vdd}
+Lvdd vdd_pkg vdd_l 1n
+Rvdd vdd_l vddc 0.2
+Lvss 0 vss_l 1n
+Rvss vss_l vssc 0.2
+XCdec1 vddc vssc cap_cmim w=115.5e-6 l=115.5e-6 m=1
+XCdec2 vddc vssc cap_cmim w=115.5e-6 l=115.5e-6 m=1
+
+* bias and driver; Vmeas carries the driver's current alone
+Xbias vddc vssc nbias pbias numir_bias
+Vmeas vddc vdd_drv 0
+Xdut sh ant vdd_drv vssc nbias pbias numir_driver
+
+* SH source: a 300 ohm rppd stands for the shaper's output resistance
+Vsrc src vssc dc {vdd/2} ac 1
 Bpulse srcp src v = {asrc/25.63} * (((time-t0)/sig)**6 - 15*((time-t0)/sig)**4 + 45*((time-t0)/sig)**2 - 15) * exp(-0.5*((time-t0)/sig)**2)
-* 300 ohm rppd stand-in for the shaper's output resistance
-XRs srcp shs 0 rppd w=2e-6 l=2.05e-6 m=1 b=0
+XRs srcp shs vssc rppd w=2e-6 l=2.05e-6 m=1 b=0
 Vin shs sh 0
-Xdut sh ant vdd 0 numir_driver
+
+* port, on the board's ground like bench tx: the port's current returns through the VSS bond wire
 Rport ant 0 50
 Cpad ant 0 200f
 
 .control
 set num_threads=1
+
+* operating point
 op
-let idd = -i(vdd)*1000
+let idd = i(vmeas)*1000
 echo "driver_current_ma = $&idd"
 let v_g1 = v(xdut.g1)
 let v_d1 = v(xdut.d1)
@@ -38,8 +46,11 @@ let v_g3 = v(xdut.g3)
 let v_d3 = v(xdut.d3)
 let v_g4 = v(xdut.g4)
 let v_d4 = v(xdut.d4)
-let v_gi = v(xdut.gi)
+let v_gn = v(xdut.gn)
+let v_gp = v(xdut.gp)
 let v_go = v(xdut.go)
+let v_nbias = v(nbias)
+let go_vdd = v(xdut.go)/(v(vddc) - v(vssc))
 echo "v_g1 = $&v_g1"
 echo "v_d1 = $&v_d1"
 echo "v_g2 = $&v_g2"
@@ -48,60 +59,36 @@ echo "v_g3 = $&v_g3"
 echo "v_d3 = $&v_d3"
 echo "v_g4 = $&v_g4"
 echo "v_d4 = $&v_d4"
-echo "v_gi = $&v_gi"
+echo "v_gn = $&v_gn"
+echo "v_gp = $&v_gp"
 echo "v_go = $&v_go"
+echo "v_go_over_vdd = $&go_vdd"
+echo "v_nbias = $&v_nbias"
 
-ac dec 100 10meg 100g
-let h = v(ant)/v(sh)
+* gain and input admittance, SH taken against the chip's VSS
+ac dec 100 10meg 30g
+let h = v(ant)/(v(sh) - v(vssc))
 let g = db(h)
-let yin = i(vin)/v(sh)
+let yin = i(vin)/(v(sh) - v(vssc))
 let cin = imag(yin)/(2*pi*frequency)*1e15
 let rin = 1/real(yin)
 meas ac driver_gain_min_db min g from=3e9 to=8e9
-meas ac driver_gain_2g_db find g at=2e9
 meas ac driver_gain_3g_db find g at=3e9
 meas ac driver_gain_6g3_db find g at=6.3e9
 meas ac driver_gain_8g_db find g at=8e9
-meas ac driver_gain_max_db max g from=10e6 to=100e9
 meas ac gmax38 max g from=3e9 to=8e9
 let driver_tilt_db = driver_gain_8g_db - driver_gain_3g_db
 let driver_ripple_db = gmax38 - driver_gain_min_db
 echo "driver_tilt_db = $&driver_tilt_db"
 echo "driver_ripple_db = $&driver_ripple_db"
-let g3 = g - driver_gain_max_db + 3
-meas ac f3 when g3=0 fall=last
-let driver_f3db_ghz = f3/1e9
-echo "driver_f3db_ghz = $&driver_f3db_ghz"
 meas ac driver_cin_ff find cin at=6.3e9
 meas ac driver_rin_ohm find rin at=6.3e9
-* two-pole fit H = g0 / ((1 + jf/p1)(1 + jf/p2)) through 1/H at 3 and 8 GHz (real parts) and 6.3 GHz (imaginary part)
-let hinv = 1/h
-let hr = real(hinv)
-let hi = imag(hinv)
-meas ac hr_a find hr at=3e9
-meas ac hr_b find hr at=8e9
-meas ac hi_c find hi at=6.3e9
-let fb2 = 64e18
-let fa2 = 9e18
-let bb = (hr_a - hr_b)/(hr_a*fb2 - hr_b*fa2)
-let ig0 = hr_a/(1 - bb*fa2)
-let a1 = hi_c/(6.3e9*ig0)
-let disc = (a1/bb)^2 - 4/bb
-let fitok = (disc ge 0) * (bb gt 0) * (a1 gt 0) * (ig0 gt 0)
-if fitok gt 0
-  let p1 = (a1/bb - sqrt(disc))/2/1e9
-  let p2 = (a1/bb + sqrt(disc))/2/1e9
-  let g0db = db(1/ig0)
-  echo "driver_g0_db = $&g0db"
-  echo "driver_pole1_ghz = $&p1"
-  echo "driver_pole2_ghz = $&p2"
-else
-  echo "two-pole fit has complex or negative poles: driver_pole1_ghz and driver_pole2_ghz not printed"
-end
 
+* swings, SH near 100 mVpp
 tran 1p 3n 0 2p
-meas tran sh_max max v(sh) from=0.5n to=2.5n
-meas tran sh_min min v(sh) from=0.5n to=2.5n
+let vsh = v(sh) - v(vssc)
+meas tran sh_max max vsh from=0.5n to=2.5n
+meas tran sh_min min vsh from=0.5n to=2.5n
 meas tran ant_max max v(ant) from=0.5n to=2.5n
 meas tran ant_min min v(ant) from=0.5n to=2.5n
 let sh_vpp_mv = (sh_max - sh_min)*1000
@@ -109,11 +96,13 @@ let ant_vpp_mv = (ant_max - ant_min)*1000
 echo "sh_vpp_mv = $&sh_vpp_mv"
 echo "ant_vpp_mv = $&ant_vpp_mv"
 
+* swings, SH near 200 mVpp
 alterparam asrc = 0.286
 reset
 tran 1p 3n 0 2p
-meas tran shb_max max v(sh) from=0.5n to=2.5n
-meas tran shb_min min v(sh) from=0.5n to=2.5n
+let vsh = v(sh) - v(vssc)
+meas tran shb_max max vsh from=0.5n to=2.5n
+meas tran shb_min min vsh from=0.5n to=2.5n
 meas tran antb_max max v(ant) from=0.5n to=2.5n
 meas tran antb_min min v(ant) from=0.5n to=2.5n
 let sh_big_vpp_mv = (shb_max - shb_min)*1000

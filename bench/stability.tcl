@@ -1,45 +1,33 @@
-# Bench stability: the loop gain of every numir_driver feedback loop, by Tian's double injection.
+# -----------------------------------------------------------------------------
+# bench/stability.tcl   loop gain of each numir_driver loop
+# -----------------------------------------------------------------------------
 #
-# Run by the sign-off command as a command bench (cell numir_driver): it reads the numir_driver .subckt from the
-# file named by $SIGNOFF_NETLIST, writes a broken-loop copy of it (numir_driver_brk) into its own deck in
-# $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST included, runs `ngspice -b` on it, and prints
-# "name = number" lines. The copy is made at run time from the netlist of the schematic, so it cannot drift from it.
-#
-# The loops: each feedback rppd named in `loops` below (instance names as netlisted from xschem/numir_driver.sch,
-# where their comments say so) is split at its first terminal, the stage's output. The split gets a series voltage
-# probe Vp (plus side on the resistor's end) and a shunt current probe Ip (into the stage's output). Two AC runs a
-# loop, every other source's AC off: run V (Vp ac 1) and run I (Ip ac 1). With v_f the resistor's end in run V and
-# i_f the current from the stage's output into the resistor in run I,
+# Run by the sign-off command as a command bench (cells numir_driver and numir_bias). The broken-loop copy
+# numir_driver_brk is written at run time from the numir_driver .subckt in $SIGNOFF_NETLIST, so it follows the
+# schematic. Each feedback rppd named in `loops` is split at its first terminal, the stage's output, with a series
+# voltage probe Vp (plus side on the resistor's end) and a shunt current probe Ip. With v_f the resistor's end in
+# the run with Vp and i_f the current into the resistor in the run with Ip,
 #     1/(1 + T) = v_f + i_f
-# which is Middlebrook's double-injection loop gain, (Tv Ti - 1)/(Tv + Ti + 2) with Tv = 1/v_f - 1 and
-# Ti = 1/i_f - 1 (Tian, Visvanathan, Hantgan and Kundert, "Striving for small-signal stability"). T > 0 at DC is
-# negative feedback. The other loops stay closed while one is measured. The formula holds with the probe's plus
-# side towards the feedback resistor from the stage's output; a resistor drawn the other way round is split at the
-# stage's gate instead, gives T < 0 at DC, and the bench fails (tried on a copy of the netlist with RF2 reversed).
+# (Tian, Visvanathan, Hantgan and Kundert, "Striving for small-signal stability"). T > 0 at DC is negative
+# feedback. The other loops stay closed while one is measured.
 #
-# The driver sits as in bench driver: SH fed through the 300 ohm rppd stand-in for the shaper's output, ANT into
-# 50 ohm parallel 200 fF. Sweep 100 kHz to 200 GHz, 50 points a decade.
+# The chip is powered through the package model with 40 pF of decoupling, numir_bias feeds NBIAS and PBIAS, SH is
+# driven through the 300 ohm rppd of bench driver and ANT drives 50 ohm parallel 200 fF on the board's ground.
 #
-# Margins, from T written by ngspice (wrdata) and read here:
-#   phase margin: at every crossing of |T| = 0 dB, 180 deg minus the distance of T's phase from 0 (phase wrapped
-#     to -180..180); the worst crossing counts. No crossing (|T| < 1 everywhere): 180 deg, said in the log.
-#   gain margin: at every crossing of the real axis on the negative side (phase +-180 deg), -20 log10 |T|; the worst
-#     counts. No such crossing up to 200 GHz: -20 log10 |T(200 GHz)|, a lower bound, said in the log.
-# Prints pm_<loop>_deg and gm_<loop>_db for each loop, t0_<loop>_db (|T| at 100 kHz), and the worst loop's
-# phase_margin_deg and gain_margin_db.
+# The sweep stops at 30 GHz, the top of the range in which the kit's models are used here. Phase margin is read at
+# every 0 dB crossing of |T|, the worst counting. Gain margin is -20 log10 |T| where the phase crosses 180 deg below
+# 30 GHz. Where it never does, the gain margin is printed as minus the largest |T| in dB between the highest 0 dB
+# crossing (or 100 kHz, if |T| stays under 1) and 30 GHz, and the log says so.
 #
-# Exits non-zero, printing no margin, when: a variable of the sign-off environment is missing, the numir_driver
-# .subckt or a feedback resistor named below is not in the netlist (or named twice), ngspice fails or reports an
-# error, a loop's data file is missing, short or unparsed, or a loop is not negative feedback at DC.
+# Exits non-zero, printing no margin, when a sign-off variable, the .subckt or a named feedback resistor is missing,
+# ngspice fails, a loop's data file is missing, short or unparsed, or a loop is not negative feedback at DC.
 
 # Feedback resistors of numir_driver, by instance name in the netlist, and the loop names printed for them.
 set loops {
     XRF1 stage1
-    XRF2 stage2
-    XRF3 stage3
-    XRF4 stage4
     XRFO out
 }
+set fmax 3e10
 
 proc fail {msg} {
     puts stderr "stability: $msg"
@@ -90,7 +78,7 @@ foreach l $lines {
 }
 if {!$found} { fail "no .subckt numir_driver in $netlist" }
 if {$inside} { fail "the numir_driver .subckt in $netlist has no .ends" }
-if {[llength $ports] != 4} { fail "numir_driver has ports {$ports}, expected SH ANT VDD VSS" }
+if {[llength $ports] != 6} { fail "numir_driver has ports {$ports}, expected SH ANT VDD VSS NBIAS PBIAS" }
 
 # ---- split each feedback resistor at its first terminal
 set extra {}
@@ -132,18 +120,26 @@ puts $f ""
 set params {}
 foreach {name inst out other} $split { lappend params v_$name=0 i_$name=0 }
 puts $f ".param [join $params { }]"
-puts $f "Vdd vdd 0 {vdd}"
-puts $f "Vsrc src 0 dc {vdd/2}"
-puts $f "* 300 ohm rppd stand-in for the shaper's output resistance, as in bench driver"
-puts $f "XRs src sh 0 rppd w=2e-6 l=2.05e-6 m=1 b=0"
+puts $f "* package model and decoupling"
+puts $f "Vdd vdd_pkg 0 {vdd}"
+puts $f "Lvdd vdd_pkg vdd_l 1n"
+puts $f "Rvdd vdd_l vdd 0.2"
+puts $f "Lvss 0 vss_l 1n"
+puts $f "Rvss vss_l vss 0.2"
+puts $f "XCdec1 vdd vss cap_cmim w=115.5e-6 l=115.5e-6 m=1"
+puts $f "XCdec2 vdd vss cap_cmim w=115.5e-6 l=115.5e-6 m=1"
+puts $f "Xbias vdd vss nbias pbias numir_bias"
+puts $f "* 300 ohm rppd for the shaper's output resistance, as in bench driver"
+puts $f "Vsrc src vss dc {vdd/2}"
+puts $f "XRs src sh vss rppd w=2e-6 l=2.05e-6 m=1 b=0"
 set conns {}
 foreach {name inst out other} $split { lappend conns o_$name f_$name }
-puts $f "Xbrk sh ant vdd 0 [join $conns { }] numir_driver_brk"
+puts $f "Xbrk sh ant vdd vss nbias pbias [join $conns { }] numir_driver_brk"
 puts $f "Rport ant 0 50"
 puts $f "Cpad ant 0 200f"
 foreach {name inst out other} $split {
     puts $f "Vp_$name f_$name o_$name dc 0 ac {v_$name}"
-    puts $f "Ip_$name 0 o_$name dc 0 ac {i_$name}"
+    puts $f "Ip_$name vss o_$name dc 0 ac {i_$name}"
 }
 puts $f ".control"
 puts $f "set num_threads=1"
@@ -161,12 +157,12 @@ foreach {name inst out other} $split {
     incr k
     puts $f "alterparam v_$name=1"
     puts $f "reset"
-    puts $f "ac dec 50 1e5 2e11"
+    puts $f "ac dec 50 1e5 $fmax"
     puts $f "let vr = v(f_$name)"
     puts $f "alterparam v_$name=0"
     puts $f "alterparam i_$name=1"
     puts $f "reset"
-    puts $f "ac dec 50 1e5 2e11"
+    puts $f "ac dec 50 1e5 $fmax"
     puts $f "let tl = 1/($pv.vr - i(vp_$name)) - 1"
     puts $f "wrdata [file join $dir loop_$name.txt] tl"
     puts $f "alterparam i_$name=0"
@@ -209,7 +205,7 @@ proc margins {name file} {
         foreach x $w { if {![string is double -strict $x]} { fail "loop $name: '$x' is not a number in $file" } }
         lappend fr [lindex $w 0]; lappend re [lindex $w 1]; lappend im [lindex $w 2]
     }
-    if {[llength $fr] < 300} { fail "loop $name: only [llength $fr] points in $file" }
+    if {[llength $fr] < 200} { fail "loop $name: only [llength $fr] points in $file" }
     set t0 [lindex $re 0]
     if {!($t0 > 0.0) || abs([lindex $im 0]) > abs($t0)} {
         fail "loop $name: T(100 kHz) = $t0 + j[lindex $im 0] is not negative feedback at DC"
@@ -246,17 +242,32 @@ proc margins {name file} {
         }
     }
     if {[llength $pm] == 0} {
-        if {[lindex $mag 0] >= 0.0} { fail "loop $name: |T| stays above 0 dB up to 200 GHz" }
+        if {[lindex $mag 0] >= 0.0} { fail "loop $name: |T| stays above 0 dB up to 30 GHz" }
         puts "# loop $name: |T| never reaches 0 dB (T(100 kHz) [format %.2f [lindex $mag 0]] dB): phase margin printed as 180"
         set pmw 180.0
+        set fu [lindex $fr 0]
     } else {
-        set pmw [lindex [lsort -real -index 0 $pm] 0]
         foreach c $pm { puts [format "# loop %s: 0 dB crossing at %.4g GHz, phase margin %.1f deg" $name [expr {[lindex $c 1] / 1e9}] [lindex $c 0]] }
-        set pmw [lindex $pmw 0]
+        set pmw [lindex [lindex [lsort -real -index 0 $pm] 0] 0]
+        set fu [lindex [lindex [lsort -real -index 1 $pm] end] 1]
     }
     if {[llength $gm] == 0} {
-        set gmw [expr {-[lindex $mag end]}]
-        puts [format "# loop %s: the phase never reaches 180 deg up to 200 GHz: gain margin is a lower bound, -|T(200 GHz)| = %.1f dB" $name $gmw]
+        # No 180 deg crossing below 30 GHz. |T| falls on from the unity-gain frequency; from the first point where
+        # it stops falling (a local minimum, or 30 GHz) the largest |T| up to 30 GHz is taken, so that a later
+        # peak of the loop gain counts and the crossing itself does not.
+        set n [llength $fr]
+        set i0 -1
+        for {set i 1} {$i < $n} {incr i} {
+            if {[lindex $fr $i] <= $fu} continue
+            if {$i == $n - 1 || [lindex $mag [expr {$i + 1}]] >= [lindex $mag $i]} { set i0 $i; break }
+        }
+        if {$i0 < 0} { fail "loop $name: no point of T above the unity-gain frequency [format %.4g $fu] Hz" }
+        set peak [lindex $mag $i0]; set fpeak [lindex $fr $i0]
+        for {set i $i0} {$i < $n} {incr i} {
+            if {[lindex $mag $i] > $peak} { set peak [lindex $mag $i]; set fpeak [lindex $fr $i] }
+        }
+        set gmw [expr {-$peak}]
+        puts [format "# loop %s: the phase does not reach 180 deg up to 30 GHz: gain margin taken as minus the largest |T| from %.4g GHz (where |T| stops falling) to 30 GHz, %.1f dB at %.4g GHz" $name [expr {[lindex $fr $i0] / 1e9}] $peak [expr {$fpeak / 1e9}]]
     } else {
         foreach c $gm { puts [format "# loop %s: phase 180 deg at %.4g GHz, gain margin %.1f dB" $name [expr {[lindex $c 1] / 1e9}] [lindex $c 0]] }
         set gmw [lindex [lindex [lsort -real -index 0 $gm] 0] 0]
