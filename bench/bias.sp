@@ -43,6 +43,9 @@ echo "v_nbias = $&v_nbias"
 echo "v_pbias = $&v_pbias"
 echo "test_nmos_id_ua_per_um = $&test_nmos_id_ua_per_um"
 echo "test_nmos_gm_ms = $&test_nmos_gm_ms"
+* 10.88 mS is this bench's test_nmos_gm_ms at tt
+let gm_ratio = test_nmos_gm_ms/10.88
+echo "gm_ratio = $&gm_ratio"
 echo "test_pmos_id_ua_per_um = $&test_pmos_id_ua_per_um"
 let vsupply = v(sup)
 set supply = "$&vsupply"
@@ -53,8 +56,8 @@ let vn = v(nbias) - v(vssc)
 let vp = v(pbias) - v(vssc)
 meas tran vn_end avg vn from=0.95u to=1u
 meas tran vp_end avg vp from=0.95u to=1u
-meas tran bias_end_current_ma avg i(vib) from=0.95u to=1u
-let bias_end_current_ma = bias_end_current_ma*1000
+meas tran ie_end avg i(vib) from=0.95u to=1u
+let bias_end_current_ma = ie_end*1000
 echo "bias_end_current_ma = $&bias_end_current_ma"
 let errn = abs(vn - vn_end)/vn_end
 let errp = abs(vp - vp_end)/vp_end
