@@ -8,13 +8,11 @@ bias: numir_bias through the package, read by a test NMOS and a test PMOS at 0.6
 * bias_gain_margin_db (at the first -180 deg crossing, else -|T| at 30 GHz).
 
 * ---- supply through the package
+.include $ROOT/bench/package.spice
+.include $ROOT/cells/numir_tx.spice
 Vsup sup 0 dc {vdd} pwl(0 0 100n {vdd})
-Lvdd sup vdd1 1n
-Rvdd vdd1 vddc 0.2
-Lvss 0 vss1 1n
-Rvss vss1 vssc 0.2
-XCD1 vddc vssc cap_cmim w=115.5e-6 l=115.5e-6 m=1
-XCD2 vddc vssc cap_cmim w=115.5e-6 l=115.5e-6 m=1
+Xpkg sup 0 vddc vssc numir_package
+Xdec vddc vssc numir_decap
 
 * ---- reference
 Vib vddc vddb 0
@@ -43,8 +41,8 @@ echo "v_nbias = $&v_nbias"
 echo "v_pbias = $&v_pbias"
 echo "test_nmos_id_ua_per_um = $&test_nmos_id_ua_per_um"
 echo "test_nmos_gm_ms = $&test_nmos_gm_ms"
-* 10.88 mS is this bench's test_nmos_gm_ms at tt
-let gm_ratio = test_nmos_gm_ms/10.88
+* 10.97 mS is this bench's test_nmos_gm_ms at tt
+let gm_ratio = test_nmos_gm_ms/10.97
 echo "gm_ratio = $&gm_ratio"
 echo "test_pmos_id_ua_per_um = $&test_pmos_id_ua_per_um"
 let vsupply = v(sup)
@@ -78,13 +76,11 @@ echo "1,/^[.]include.*cells[.]spice/s/cells[.]spice/brk_cells.spice/" > brk_deck
 echo "1,/^[.]include.*cells[.]spice/w brk.cir" >> brk_deck.sed
 shell sed -n -f brk_cells.sed cells.spice
 shell sed -n -f brk_deck.sed run.sp
+echo ".include $ROOT/bench/package.spice" >> brk.cir
+echo ".include $ROOT/cells/numir_tx.spice" >> brk.cir
 echo "Vsup sup 0 dc 0" >> brk.cir
-echo "Lvdd sup vdd1 1n" >> brk.cir
-echo "Rvdd vdd1 vddc 0.2" >> brk.cir
-echo "Lvss 0 vss1 1n" >> brk.cir
-echo "Rvss vss1 vssc 0.2" >> brk.cir
-echo "XCD1 vddc vssc cap_cmim w=115.5e-6 l=115.5e-6 m=1" >> brk.cir
-echo "XCD2 vddc vssc cap_cmim w=115.5e-6 l=115.5e-6 m=1" >> brk.cir
+echo "Xpkg sup 0 vddc vssc numir_package" >> brk.cir
+echo "Xdec vddc vssc numir_decap" >> brk.cir
 echo "Vib vddc vddb 0" >> brk.cir
 echo "Xdut vddb vssc nbias pbias y yb numir_bias_brk" >> brk.cir
 echo "Vbrk yb y dc 0 ac 0" >> brk.cir

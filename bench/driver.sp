@@ -8,13 +8,11 @@ driver: numir_driver alone, through the package model, SH from a 300 ohm source,
 .param sig=61.87p t0=1.5n
 
 * package model and decoupling
+.include $ROOT/bench/package.spice
+.include $ROOT/cells/numir_tx.spice
 Vdd vdd_pkg 0 {vdd}
-Lvdd vdd_pkg vdd_l 1n
-Rvdd vdd_l vddc 0.2
-Lvss 0 vss_l 1n
-Rvss vss_l vssc 0.2
-XCdec1 vddc vssc cap_cmim w=115.5e-6 l=115.5e-6 m=1
-XCdec2 vddc vssc cap_cmim w=115.5e-6 l=115.5e-6 m=1
+Xpkg vdd_pkg 0 vddc vssc numir_package
+Xdec vddc vssc numir_decap
 
 * bias and driver; Vmeas carries the driver's current alone
 Xbias vddc vssc nbias pbias numir_bias

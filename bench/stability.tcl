@@ -121,13 +121,12 @@ set params {}
 foreach {name inst out other} $split { lappend params v_$name=0 i_$name=0 }
 puts $f ".param [join $params { }]"
 puts $f "* package model and decoupling"
+set root [file dirname [file dirname [file normalize [info script]]]]
+puts $f ".include $root/bench/package.spice"
+puts $f ".include $root/cells/numir_tx.spice"
 puts $f "Vdd vdd_pkg 0 {vdd}"
-puts $f "Lvdd vdd_pkg vdd_l 1n"
-puts $f "Rvdd vdd_l vdd 0.2"
-puts $f "Lvss 0 vss_l 1n"
-puts $f "Rvss vss_l vss 0.2"
-puts $f "XCdec1 vdd vss cap_cmim w=115.5e-6 l=115.5e-6 m=1"
-puts $f "XCdec2 vdd vss cap_cmim w=115.5e-6 l=115.5e-6 m=1"
+puts $f "Xpkg vdd_pkg 0 vdd vss numir_package"
+puts $f "Xdec vdd vss numir_decap"
 puts $f "Xbias vdd vss nbias pbias numir_bias"
 puts $f "* 300 ohm rppd for the shaper's output resistance, as in bench driver"
 puts $f "Vsrc src vss dc {vdd/2}"

@@ -2,6 +2,14 @@
 * numir_tx.spice: NUMIR transmitter, the levels above the leaves
 * ----------------------------------------------------------------------------------------------------------
 
+* supply decoupling: 20 pF, and 40 pF through 6.5 ohm to damp the bond wires
+.subckt numir_decap VDD VSS
+xdec1 VDD VSS  cap_cmim w=115.5e-6 l=115.5e-6 m=1
+xdec2 VDD DAMP cap_cmim w=115.5e-6 l=115.5e-6 m=1
+xdec3 VDD DAMP cap_cmim w=115.5e-6 l=115.5e-6 m=1
+xdamp DAMP VSS VSS rsil w=10e-6 l=8e-6 m=1 b=0
+.ends numir_decap
+
 * analog chain, fired by DQ
 .subckt numir_analog VDD VSS CLK DQ VCON VN VP ANT
 xbias   VDD VSS NBIAS PBIAS numir_bias
@@ -9,11 +17,7 @@ ximpgen CLK DQ VN VP IMP VDD VSS numir_impgen
 xshaper IMP VCON SH VDD VSS NBIAS PBIAS numir_shaper
 xdriver SH ANT VDD VSS NBIAS PBIAS numir_driver
 
-* supply decoupling: 20 pF, and 40 pF through 6 ohm to damp the bond wires
-xdec1 VDD VSS cap_cmim w=115.5e-6 l=115.5e-6 m=1
-xdec2 VDD DAMP cap_cmim w=115.5e-6 l=115.5e-6 m=1
-xdec3 VDD DAMP cap_cmim w=115.5e-6 l=115.5e-6 m=1
-xdamp DAMP VSS VSS rsil w=10e-6 l=8e-6 m=1 b=0
+xdecap  VDD VSS numir_decap
 
 * wire loads, floorplan estimate
 xw_imp   IMP   VSS cparasitic c=5f

@@ -17,18 +17,18 @@ C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
 T {MP1 6 x 2 um at 8 uA/um: 100 uA into MN1} 40 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN1 l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l5 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=NREF}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {MN1 replica 1 um at 100 uA/um} 40 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP2 l=0.13e-6 w=12e-6 ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l10 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 320 30 0 0 {name=l11 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l11 sig_type=std_logic lab=NREF}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
 T {MP2 as MP1: wide, so it stays saturated under NBIAS at slow_cold} 340 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 320 200 0 0 {name=RREF w=1e-6 l=30.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 320 170 0 0 {name=l13 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 320 170 0 0 {name=l13 sig_type=std_logic lab=NREF}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l14 sig_type=std_logic lab=VSS}
 T {RREF about 8 kohm: Vgs of MN1 at 100 uA} 340 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP3 l=0.13e-6 w=6e-6 ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 1520 0 0 0 {name=l44 sig_type=std_logic lab=VDD}
 T {start-up pull-up, a few uA} 1540 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=MSD l=0.13e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 170 0 0 {name=l45 sig_type=std_logic lab=ST}
-C {devices/lab_pin.sym} 1480 200 0 0 {name=l46 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 1480 200 0 0 {name=l46 sig_type=std_logic lab=NREF}
 C {devices/lab_pin.sym} 1520 230 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 200 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {clears ST once NBIAS is up} 1540 140 0 0 0.2 0.2 {}
@@ -121,3 +121,15 @@ C {sg13g2_pr/cap_cpara.sym} 2400 0 0 0 {name=CBP model=cparasitic C=13f spicepre
 C {devices/lab_pin.sym} 2400 -30 0 0 {name=l67 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2400 30 0 0 {name=l68 sig_type=std_logic lab=VSS}
 T {CP bottom plate} 2420 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 0 0 0 {name=MP6 l=0.13e-6 w=36e-6 ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2720 -30 0 0 {name=l201 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2680 0 0 0 {name=l202 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 2720 30 0 0 {name=l203 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 2720 0 0 0 {name=l204 sig_type=std_logic lab=VDD}
+T {three copies of MP2: the consumers decoupling (about 17 pF) stays outside the loop and charges in about 40 ns} 2740 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 200 0 0 {name=MN6 l=0.13e-6 w=3e-6 ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2720 170 0 0 {name=l205 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 2680 200 0 0 {name=l206 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 2720 230 0 0 {name=l207 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2720 200 0 0 {name=l208 sig_type=std_logic lab=VSS}
+T {output replica, three MN1 at the density of MN1} 2740 140 0 0 0.2 0.2 {}
