@@ -103,24 +103,29 @@ let tloop = 1/(ac2.vf - i(vbrk)) - 1
 let tdb = db(tloop)
 let tph = cph(tloop)*180/pi
 meas ac t0_db find tdb at=1k
+let fc = -1
 meas ac fc when tdb=0 fall=1
-meas ac phc find tph at=fc
-let bias_phase_margin_deg = 180 + phc
 let bias_loop_t0_db = t0_db
-let bias_loop_fc_mhz = fc/1e6
 echo "bias_loop_t0_db = $&bias_loop_t0_db"
-echo "bias_loop_fc_mhz = $&bias_loop_fc_mhz"
-echo "bias_phase_margin_deg = $&bias_phase_margin_deg"
-meas ac phmin min tph
-if phmin < -180
-  meas ac f180 when tph=-180 cross=1
-  meas ac t180 find tdb at=f180
-  let bias_gain_margin_db = -t180
+if fc > 0
+  meas ac phc find tph at=fc
+  let bias_phase_margin_deg = 180 + phc
+  let bias_loop_fc_mhz = fc/1e6
+  echo "bias_loop_fc_mhz = $&bias_loop_fc_mhz"
+  echo "bias_phase_margin_deg = $&bias_phase_margin_deg"
+  meas ac phmin min tph
+  if phmin < -180
+    meas ac f180 when tph=-180 cross=1
+    meas ac t180 find tdb at=f180
+    let bias_gain_margin_db = -t180
+  else
+    meas ac tend find tdb at=30g
+    let bias_gain_margin_db = -tend
+  end
+  echo "bias_gain_margin_db = $&bias_gain_margin_db"
 else
-  meas ac tend find tdb at=30g
-  let bias_gain_margin_db = -tend
+  echo "the loop gain never reaches 0 dB: no margins printed"
 end
-echo "bias_gain_margin_db = $&bias_gain_margin_db"
 .endc
 
 .end
