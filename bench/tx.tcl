@@ -251,7 +251,7 @@ proc ::numir::tx::fwhm {wave j} {
     return [expr {$t2 - $t1}]
 }
 
-# The DC level (mean over the 0.5 ns before bit j's firing edge) and the lowest and highest value in bit j's period
+# The DC level (mean from 1 ns to 0.5 ns before bit j's firing edge) and the lowest and highest value in bit j's period
 # (1 ns before its firing edge to 4 ns after) of each swing node, from TAG.nodes.txt: a dict NAME -> {dc lo hi}.
 proc ::numir::tx::swings {tag j} {
     variable swing_nodes; variable t_first; variable t_bit

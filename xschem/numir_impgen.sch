@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 920 70 0 0 {name=l13 sig_type=std_logic lab=CKB}
 C {devices/lab_pin.sym} 880 100 0 0 {name=l14 sig_type=std_logic lab=CKN}
 C {devices/lab_pin.sym} 920 130 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 100 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {B2 44u: half the PMOS width, for equal rise and fall at the NAND ck input} 960 80 0 0 0.2 0.2 {}
+T {B2 44u: half the PMOS width, for about equal rise and fall at the NAND ck input} 960 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -100 0 0 {name=ML1P l=0.13u w=60u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -130 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1780 -100 0 0 {name=l18 sig_type=std_logic lab=CKB}
@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 1820 70 0 0 {name=l21 sig_type=std_logic lab=DL1}
 C {devices/lab_pin.sym} 1780 100 0 0 {name=l22 sig_type=std_logic lab=CKB}
 C {devices/lab_pin.sym} 1820 130 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 100 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {L1 30u: half the PMOS width, so DL1 rises and falls in equal time and the trim acts on both edges alike} 1860 80 0 0 0.2 0.2 {}
+T {L1 30u: half the PMOS width, so DL1 rises and falls in about equal time and the trim acts on both edges alike} 1860 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 100 0 0 {name=MTN l=0.13u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2720 70 0 0 {name=l25 sig_type=std_logic lab=DL1}
 C {devices/lab_pin.sym} 2680 100 0 0 {name=l26 sig_type=std_logic lab=VN}
