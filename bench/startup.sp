@@ -37,7 +37,7 @@ Cal antl 0 200f
 set num_threads=1
 set bias_nodes = ( nbias pbias xbias.nref xbias.y xbias.pg )
 set shaper_nodes = ( xshaper.g1 xshaper.d1 xshaper.g2 xshaper.d2 xshaper.g3 xshaper.d3 xshaper.g4 xshaper.d4 xshaper.pg xshaper.px xshaper.nx xshaper.bt )
-set driver_nodes = ( xdriver.g1 xdriver.d1 xdriver.g2 xdriver.d2 xdriver.g3 xdriver.d3 xdriver.g4 xdriver.d4 xdriver.gn xdriver.gp xdriver.go )
+set driver_nodes = ( xdriver.g1 xdriver.d1 xdriver.g2 xdriver.d2 xdriver.g3 xdriver.d3 xdriver.g4 xdriver.d4 xdriver.g5 xdriver.d5 xdriver.gn xdriver.gp xdriver.go xdriver.vddf )
 
 * operating point at full supply
 op

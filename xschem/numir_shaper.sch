@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} -80 630 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -120 600 0 0 {name=l7 sig_type=std_logic lab=BT}
 C {devices/lab_pin.sym} -80 600 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {base current 2.3 um at the replica density} -60 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MT l=0.13e-6 w=1.1e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MT l=0.13e-6 w=1.107e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 570 0 0 {name=l9 sig_type=std_logic lab=ST}
 C {devices/lab_pin.sym} 220 630 0 0 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l11 sig_type=std_logic lab=BT}
@@ -96,18 +96,18 @@ C {devices/lab_pin.sym} 2420 430 0 0 {name=l48 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 2380 400 0 0 {name=l49 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 2420 400 0 0 {name=l50 sig_type=std_logic lab=VDD}
 T {load mirror diode 2 um} 2440 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C1 model=cap_cmim w=3.65e-6 l=3.65e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C1 model=cap_cmim w=3.94e-6 l=3.94e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l51 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l52 sig_type=std_logic lab=IMP}
-T {C1 20 fF section capacitor, bottom plate on IMP} 320 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 150 0 0 {name=CBP1 model=cparasitic C=0.53f spiceprefix=X}
+T {C1 23 fF section capacitor, bottom plate on IMP} 320 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 150 0 0 {name=CBP1 model=cparasitic C=0.62f spiceprefix=X}
 C {devices/lab_pin.sym} 300 120 0 0 {name=l53 sig_type=std_logic lab=IMP}
 C {devices/lab_pin.sym} 300 180 0 0 {name=l54 sig_type=std_logic lab=VSS}
 T {bottom-plate estimate of C1} 320 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 450 100 0 0 {name=R1 w=1e-6 l=1.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 450 100 0 0 {name=R1 w=1e-6 l=1.41e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 450 70 0 0 {name=l55 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 450 130 0 0 {name=l56 sig_type=std_logic lab=B1}
-T {R1 286 ohm to B1} 470 40 0 0 0.2 0.2 {}
+T {R1 436 ohm to B1} 470 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 250 0 0 {name=RB1 w=0.5e-6 l=4.23e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 220 0 0 {name=l57 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 600 280 0 0 {name=l58 sig_type=std_logic lab=B1}
@@ -140,29 +140,29 @@ C {sg13g2_pr/cap_cmim.sym} 1250 50 0 0 {name=CPG1 model=cap_cmim w=25.82e-6 l=25
 C {devices/lab_pin.sym} 1250 20 0 0 {name=l73 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1250 80 0 0 {name=l74 sig_type=std_logic lab=P1}
 T {1000 fF: load gate decoupled at stage 1} 1270 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 50 0 0 {name=RDA1 w=0.5e-6 l=6.15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 50 0 0 {name=RDA1 w=0.5e-6 l=5.56e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1400 20 0 0 {name=l75 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1400 80 0 0 {name=l76 sig_type=std_logic lab=D1}
-T {drain divider 3200 / 1920} 1420 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 250 0 0 {name=RDB1 w=0.5e-6 l=3.69e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {drain divider 3030 / 1490: 0.40 V, 1.0 kohm} 1420 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 250 0 0 {name=RDB1 w=0.5e-6 l=2.60e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1400 220 0 0 {name=l77 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 1400 280 0 0 {name=l78 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1500 250 0 0 {name=CWD1 model=cparasitic C=4f spiceprefix=X}
 C {devices/lab_pin.sym} 1500 220 0 0 {name=l79 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 1500 280 0 0 {name=l80 sig_type=std_logic lab=VSS}
 T {wire estimate} 1520 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C2 model=cap_cmim w=4.83e-6 l=4.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C2 model=cap_cmim w=4.27e-6 l=4.27e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -30 0 0 {name=l81 sig_type=std_logic lab=G2}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l82 sig_type=std_logic lab=D1}
-T {C2 35 fF section capacitor, bottom plate on D1} 1620 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 150 0 0 {name=CBP2 model=cparasitic C=0.93f spiceprefix=X}
+T {C2 27 fF section capacitor, bottom plate on D1} 1620 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 150 0 0 {name=CBP2 model=cparasitic C=0.73f spiceprefix=X}
 C {devices/lab_pin.sym} 1600 120 0 0 {name=l83 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 1600 180 0 0 {name=l84 sig_type=std_logic lab=VSS}
 T {bottom-plate estimate of C2} 1620 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1750 100 0 0 {name=R2 w=1e-6 l=1.15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1750 100 0 0 {name=R2 w=1e-6 l=1.33e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1750 70 0 0 {name=l85 sig_type=std_logic lab=G2}
 C {devices/lab_pin.sym} 1750 130 0 0 {name=l86 sig_type=std_logic lab=B2}
-T {R2 300 ohm to B2} 1770 40 0 0 0.2 0.2 {}
+T {R2 417 ohm to B2} 1770 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1900 250 0 0 {name=RB2 w=0.5e-6 l=4.23e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1900 220 0 0 {name=l87 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 1900 280 0 0 {name=l88 sig_type=std_logic lab=B2}
@@ -195,29 +195,29 @@ C {sg13g2_pr/cap_cmim.sym} 2550 50 0 0 {name=CPG2 model=cap_cmim w=25.82e-6 l=25
 C {devices/lab_pin.sym} 2550 20 0 0 {name=l103 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2550 80 0 0 {name=l104 sig_type=std_logic lab=P2}
 T {1000 fF: load gate decoupled at stage 2} 2570 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2700 50 0 0 {name=RDA2 w=0.5e-6 l=6.15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2700 50 0 0 {name=RDA2 w=0.5e-6 l=5.56e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2700 20 0 0 {name=l105 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2700 80 0 0 {name=l106 sig_type=std_logic lab=D2}
-T {drain divider 3200 / 1920} 2720 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2700 250 0 0 {name=RDB2 w=0.5e-6 l=3.69e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {drain divider 3030 / 1490: 0.40 V, 1.0 kohm} 2720 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2700 250 0 0 {name=RDB2 w=0.5e-6 l=2.60e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2700 220 0 0 {name=l107 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 2700 280 0 0 {name=l108 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2800 250 0 0 {name=CWD2 model=cparasitic C=4f spiceprefix=X}
 C {devices/lab_pin.sym} 2800 220 0 0 {name=l109 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 2800 280 0 0 {name=l110 sig_type=std_logic lab=VSS}
 T {wire estimate} 2820 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2900 0 0 0 {name=C3 model=cap_cmim w=4.83e-6 l=4.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2900 0 0 0 {name=C3 model=cap_cmim w=4.66e-6 l=4.66e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2900 -30 0 0 {name=l111 sig_type=std_logic lab=G3}
 C {devices/lab_pin.sym} 2900 30 0 0 {name=l112 sig_type=std_logic lab=D2}
-T {C3 35 fF section capacitor, bottom plate on D2} 2920 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2900 150 0 0 {name=CBP3 model=cparasitic C=0.93f spiceprefix=X}
+T {C3 33 fF section capacitor, bottom plate on D2} 2920 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 150 0 0 {name=CBP3 model=cparasitic C=0.87f spiceprefix=X}
 C {devices/lab_pin.sym} 2900 120 0 0 {name=l113 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 2900 180 0 0 {name=l114 sig_type=std_logic lab=VSS}
 T {bottom-plate estimate of C3} 2920 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3050 100 0 0 {name=R3 w=1e-6 l=1.15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3050 100 0 0 {name=R3 w=1e-6 l=1.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 3050 70 0 0 {name=l115 sig_type=std_logic lab=G3}
 C {devices/lab_pin.sym} 3050 130 0 0 {name=l116 sig_type=std_logic lab=B3}
-T {R3 300 ohm to B3} 3070 40 0 0 0.2 0.2 {}
+T {R3 388 ohm to B3} 3070 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3200 250 0 0 {name=RB3 w=0.5e-6 l=4.23e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 3200 220 0 0 {name=l117 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 3200 280 0 0 {name=l118 sig_type=std_logic lab=B3}
@@ -250,29 +250,29 @@ C {sg13g2_pr/cap_cmim.sym} 3850 50 0 0 {name=CPG3 model=cap_cmim w=25.82e-6 l=25
 C {devices/lab_pin.sym} 3850 20 0 0 {name=l133 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3850 80 0 0 {name=l134 sig_type=std_logic lab=P3}
 T {1000 fF: load gate decoupled at stage 3} 3870 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4000 50 0 0 {name=RDA3 w=0.5e-6 l=6.15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4000 50 0 0 {name=RDA3 w=0.5e-6 l=5.56e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 4000 20 0 0 {name=l135 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 4000 80 0 0 {name=l136 sig_type=std_logic lab=D3}
-T {drain divider 3200 / 1920} 4020 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4000 250 0 0 {name=RDB3 w=0.5e-6 l=3.69e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {drain divider 3030 / 1490: 0.40 V, 1.0 kohm} 4020 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4000 250 0 0 {name=RDB3 w=0.5e-6 l=2.60e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 4000 220 0 0 {name=l137 sig_type=std_logic lab=D3}
 C {devices/lab_pin.sym} 4000 280 0 0 {name=l138 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 4100 250 0 0 {name=CWD3 model=cparasitic C=4f spiceprefix=X}
 C {devices/lab_pin.sym} 4100 220 0 0 {name=l139 sig_type=std_logic lab=D3}
 C {devices/lab_pin.sym} 4100 280 0 0 {name=l140 sig_type=std_logic lab=VSS}
 T {wire estimate} 4120 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4200 0 0 0 {name=C4 model=cap_cmim w=4.83e-6 l=4.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4200 0 0 0 {name=C4 model=cap_cmim w=6.29e-6 l=6.29e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4200 -30 0 0 {name=l141 sig_type=std_logic lab=G4}
 C {devices/lab_pin.sym} 4200 30 0 0 {name=l142 sig_type=std_logic lab=D3}
-T {C4 35 fF section capacitor, bottom plate on D3} 4220 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4200 150 0 0 {name=CBP4 model=cparasitic C=0.93f spiceprefix=X}
+T {C4 59 fF section capacitor, bottom plate on D3} 4220 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 4200 150 0 0 {name=CBP4 model=cparasitic C=1.58f spiceprefix=X}
 C {devices/lab_pin.sym} 4200 120 0 0 {name=l143 sig_type=std_logic lab=D3}
 C {devices/lab_pin.sym} 4200 180 0 0 {name=l144 sig_type=std_logic lab=VSS}
 T {bottom-plate estimate of C4} 4220 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4350 100 0 0 {name=R4 w=1e-6 l=1.15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4350 100 0 0 {name=R4 w=1e-6 l=1.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 4350 70 0 0 {name=l145 sig_type=std_logic lab=G4}
 C {devices/lab_pin.sym} 4350 130 0 0 {name=l146 sig_type=std_logic lab=B4}
-T {R4 300 ohm to B4} 4370 40 0 0 0.2 0.2 {}
+T {R4 330 ohm to B4, one square} 4370 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4500 250 0 0 {name=RB4 w=0.5e-6 l=4.23e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 4500 220 0 0 {name=l147 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 4500 280 0 0 {name=l148 sig_type=std_logic lab=B4}
@@ -305,30 +305,30 @@ C {sg13g2_pr/cap_cmim.sym} 5150 50 0 0 {name=CPG4 model=cap_cmim w=25.82e-6 l=25
 C {devices/lab_pin.sym} 5150 20 0 0 {name=l163 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 5150 80 0 0 {name=l164 sig_type=std_logic lab=P4}
 T {1000 fF: load gate decoupled at stage 4} 5170 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5300 50 0 0 {name=RDA4 w=0.5e-6 l=6.15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5300 50 0 0 {name=RDA4 w=0.5e-6 l=5.56e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 5300 20 0 0 {name=l165 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 5300 80 0 0 {name=l166 sig_type=std_logic lab=D4}
-T {drain divider 3200 / 1920} 5320 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5300 250 0 0 {name=RDB4 w=0.5e-6 l=3.69e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {drain divider 3030 / 1490: 0.40 V, 1.0 kohm} 5320 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5300 250 0 0 {name=RDB4 w=0.5e-6 l=2.60e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 5300 220 0 0 {name=l167 sig_type=std_logic lab=D4}
 C {devices/lab_pin.sym} 5300 280 0 0 {name=l168 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 5400 250 0 0 {name=CWD4 model=cparasitic C=4f spiceprefix=X}
 C {devices/lab_pin.sym} 5400 220 0 0 {name=l169 sig_type=std_logic lab=D4}
 C {devices/lab_pin.sym} 5400 280 0 0 {name=l170 sig_type=std_logic lab=VSS}
 T {wire estimate} 5420 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 5500 0 0 0 {name=C5 model=cap_cmim w=5.16e-6 l=5.16e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5500 0 0 0 {name=C5 model=cap_cmim w=6.83e-6 l=6.83e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 5500 -30 0 0 {name=l171 sig_type=std_logic lab=SH}
 C {devices/lab_pin.sym} 5500 30 0 0 {name=l172 sig_type=std_logic lab=D4}
-T {C5 40 fF section capacitor, bottom plate on D4} 5520 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 5500 150 0 0 {name=CBP5 model=cparasitic C=1.07f spiceprefix=X}
+T {C5 70 fF section capacitor, bottom plate on D4: more signal into the driver} 5520 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 5500 150 0 0 {name=CBP5 model=cparasitic C=1.87f spiceprefix=X}
 C {devices/lab_pin.sym} 5500 120 0 0 {name=l173 sig_type=std_logic lab=D4}
 C {devices/lab_pin.sym} 5500 180 0 0 {name=l174 sig_type=std_logic lab=VSS}
 T {bottom-plate estimate of C5} 5520 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5650 100 0 0 {name=R5 w=1e-6 l=1.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5650 100 0 0 {name=R5 w=1e-6 l=1.96e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 5650 70 0 0 {name=l175 sig_type=std_logic lab=SH}
 C {devices/lab_pin.sym} 5650 130 0 0 {name=l176 sig_type=std_logic lab=VSS}
-T {R5 260 ohm to VSS} 5670 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5800 100 0 0 {name=R5a w=1e-6 l=1.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R5 580 ohm to VSS} 5670 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5800 100 0 0 {name=R5a w=1e-6 l=1.96e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 5800 70 0 0 {name=l177 sig_type=std_logic lab=SH}
 C {devices/lab_pin.sym} 5800 130 0 0 {name=l178 sig_type=std_logic lab=VSS}
-T {in parallel with R5} 5820 40 0 0 0.2 0.2 {}
+T {in parallel with R5: 290 ohm, corner near 8 GHz with the driver's input} 5820 40 0 0 0.2 0.2 {}

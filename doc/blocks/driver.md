@@ -3,12 +3,16 @@
 ## 1 Design
 
 The driver is the leaf cell `xschem/numir_driver.sch` (ports SH ANT VDD VSS NBIAS PBIAS). SH is AC-coupled through
-C1 into stage 1, a self-biased NMOS shunt-feedback stage (M1, RL1, RF1). Three NMOS common-source stages follow
-(M2-M4 with rppd loads RL2-RL4). Each gate is AC-coupled and biased from NBIAS through RBk (2.27 kohm), a local
-2 pF decoupling capacitor CDk and RGk, so each stage's current is set by numir_bias at about 100 uA/um. The output
-is a CMOS inverter (MN, MP) with both gates AC-coupled from d4 (CN, CP). MN takes its current from NBIAS in the same
+C1 into stage 1, a self-biased NMOS shunt-feedback stage (M1, RL1, RF1). Four NMOS common-source stages follow (M2-M5 with rppd loads RL2-RL5). Each gate is AC-coupled and biased from NBIAS through RBk (2.27 kohm), a local
+2 pF decoupling capacitor CDk and RGk, so each stage's current is set by numir_bias at about 100 uA/um. The output is a CMOS inverter (MN, MP) with both gates AC-coupled from d5 (CN, CP). MN takes its current from NBIAS in the same
 way. MP's gate is held by the slow divider RFO/RFG from go, so go sits at (VDD - Vsg)/0.6, near mid-supply. The
 output reaches ANT through the 6 pF capacitor C6. PBIAS is not used by this cut.
+
+Stages 1-3 take their supply from VDDF, a local rail fed from VDD through RRAIL (rsil, about 15 ohm) and held by
+CRAIL (20 pF to VSS), a low-pass near 0.5 GHz. Each pulse leaves the chip rail ringing near 1 GHz through the bond
+wires. Through the resistor loads the early stages amplified that ring into ANT, where it raised a lobe at 1-2.5 GHz
+that set f_low and made the tx measurement refuse the slot (its ends differed from the baseline by 1.3% of the peak).
+RL4 and RL5 stay on VDD, so that d5, gp and the source of MP move together.
 
 Every wire load is a named cparasitic (5 fF on each internal net, 10 fF on go). Every cap_cmim has a named
 estimate of its bottom plate, taken from the kit's Magic extraction rules for Metal5 over substrate
@@ -22,26 +26,38 @@ The sizes are listed in the following table. The reason for each is given beside
 |---|---|---|
 | C1 | 30 um square, 1.35 pF | 25 times stage 1's gate; bottom plate on g1, out of Cin |
 | M1 | 19.81/0.13 um, 7 fingers | sets Cin at SH under 60 fF |
-| RL1, RL2, RL3, RL4 | rppd 3 x 3 um, 283 ohm | one square, the lowest single rppd; drains at 0.50-0.79 V |
-| RF1 | rppd 0.5 x 17.73 um, 9.36 kohm | self-bias and shunt feedback of stage 1 |
+| RL1, RL2, RL3, RL4 | rppd 3 x 3 um, 283 ohm | one square, the lowest single rppd; RL1-RL3 on VDDF |
+| RL5 | rppd 3 x 3.91 um, 362 ohm | load of stage 5 |
+| RF1 | rppd 0.5 x 17.33 um, 9.15 kohm | self-bias and shunt feedback of stage 1 |
 | C2, C3 | 304 fF, 314 fF | 10-12 times the next gate |
-| C4 | 112 fF | with RG4 a high-pass near 1.4 GHz that trims the 3 GHz excess |
-| M2, M3, M4 | 16.92, 20.16, 22.19 um | current from NBIAS, 1.7-2.3 mA each |
-| RB2-RB5 | rppd 0.5 x 4.1 um, 2.27 kohm | the NBIAS line is reached only through 2 kohm or more |
-| CD2-CD5 | 36.5 um square, 2 pF | local decoupling of each stage's bias |
+| C4 | 112 fF | with RG4 a high-pass near 2.5 GHz |
+| C7 | 300 fF | couples d4 into stage 5 |
+| M2, M3, M4, M5 | 16.44, 19.58, 21.56, 28.44 um | current from NBIAS, 1.6-2.9 mA each |
+| RB2-RB6 | rppd 0.5 x 4.1 um, 2.27 kohm | the NBIAS line is reached only through 2 kohm or more |
+| CD2-CD6 | 36.5 um square, 2 pF | local decoupling of each stage's bias |
 | RG2, RG3 | 7.27, 3.39 kohm | gate bias, high-pass under 150 MHz |
-| RG4, RG5 | 716, 534 ohm | gate bias, high-pass near 1.3-1.4 GHz (tilt trim) |
-| CN, CP | 166 fF, 270 fF | couple d4 to MN and MP |
-| MN, MP | 29.10 um NMOS, 60 um PMOS | output inverter, 2.9 mA at tt |
+| RG4, RG5, RG6 | 400 ohm (one square at w 0.5 um) | gate bias, high-passes at 1.2-2.5 GHz against the excess at 2-3 GHz |
+| CN, CP | 218 fF, 354 fF | couple d5 to MN and MP |
+| MN, MP | 39.29 um NMOS, 81 um PMOS | output inverter, larger for gain into the port |
 | RFO, RFG | 20 kohm, 30 kohm | slow divider holding go near mid-supply |
 | C6 | 63.25 um square, 6 pF | series coupling to the port |
+| RRAIL | rsil 10 x 21.43 um, about 15 ohm | rail filter of stages 1-3 |
+| CRAIL | 115.47 um square, 20 pF | rail filter of stages 1-3 |
 
-The sizes came from a bounded random search on a parameterised copy of this circuit (scratch decks run through
+The second cut's sizes came from a bounded random search on a parameterised copy of this circuit (scratch decks run through
 `signoff sim` at tt, 30 points a step, fixed seeds), maximising the 3-8 GHz minimum gain with the fall from 3 to
 8 GHz penalised above a bound. The MP width and the divider ratio were then chosen on a grid at tt and slow_hot to
-centre go.
+centre go. The present cut was then sized with the shaper by a bounded search on a parameterised copy of both blocks
+in the whole analog chain at tt (fixed seeds), which added stage 5, the rail filter, larger CN, CP, MN and MP, and
+one-square gate resistors RG4-RG6.
 
 ## 3 Figures (schematic)
+
+With the present cut at tt (`signoff sim signoff/numir.toml driver --corner tt` and `... stability --corner tt`,
+one run each) the driver draws 14.59 mA. Its gain is 16.73 dB at 3 GHz, 12.51 dB at 6.3 GHz and 9.46 dB at 8 GHz
+(minimum 9.70 dB over 3-8 GHz, fall -7.27 dB), Cin at SH is 50.9 fF and Rin 1.80 kohm. For 109 mVpp on SH it gives
+357 mVpp at ANT. The phase margin is 88.5 deg (output loop) and the gain margin 22.7 dB (stage 1's loop). The table
+below was taken with the second cut and has not been run again at the other corners.
 
 The figures below come from `signoff sim build/dev/driver.toml driver --corner C` and `... stability --corner C`,
 one run each, on the schematic netlist with numir_bias as it stood in the working tree. Both benches power the
@@ -83,6 +99,11 @@ and for the output loop at every corner the phase does not reach 180 deg below 3
 minus the largest loop gain from where |T| stops falling up to 30 GHz (the deck's log names the frequency).
 
 ## 4 Met and not met
+
+With the present cut at tt, Cin (50.9 fF), the phase margin and the gain margin are met. The current (14.59 mA)
+is over the 12 mA budget of the block, and the total of the transmitter is 26.0 mA (31.2 mW in bench tx). The
+3-8 GHz minimum gain is 9.7 dB and the fall is 7.3 dB. The rest of this section refers to the second cut.
+
 
 Met at every corner: Cin at SH (50.0-54.5 fF, limit 60 fF), the phase margin (75.9 deg worst, limit 45 deg), the
 gain margin (23.1 dB worst, limit 10 dB), ANT under 1.2 Vpp at fast_cold (600 mVpp for 219 mVpp on SH). The current

@@ -4,7 +4,7 @@
 
 The shaper is a chain of five RC differentiators separated by four common-source NMOS amplifiers (A1 to A4),
 after "Compact CMOS IR-UWB transmitter using variable-order Gaussian pulse generator". Each section is a series
-cap_cmim C_k and a shunt rppd R_k. R1 to R4 return to a gate bias node B_k. R5 (two 1-square resistors in
+cap_cmim C_k and a shunt rppd R_k. R1 to R4 return to a gate bias node B_k. R5 (two 580 ohm resistors in
 parallel) returns to VSS, so SH sits at 0 V DC and the driver couples through its own input capacitor. Each
 amplifier load is a PMOS mirror output MP_k, and an rppd divider (RDA_k, RDB_k) defines each drain.
 
@@ -31,7 +31,7 @@ NBIAS, and each stage has its own decoupled branch.
 The load current is a chain of mirrors from the same reference:
 
 1. MT0 (2.3 um, gate BT) sinks the base current from the PMOS diode MPX. BT is NBIAS through 2.2 kohm.
-2. The tail MT (1.1 um, gate BT) feeds the pair MV (gate VCON) and MR (gate VREF = 0.375 VDD). At VCON_HIGH
+2. The tail MT (1.107 um, gate BT) feeds the pair MV (gate VCON) and MR (gate VREF = 0.375 VDD). At VCON_HIGH
    the tail current is added to MPX; at VCON_LOW it is dumped to VDD.
 3. MPX is copied by MPY into the NMOS diode MND. MNS sinks the same current from the load diode MPD.
 4. MPD drives the load gates P1 to P4, each through 2.2 kohm and decoupled to VDD by 1 pF.
@@ -44,7 +44,7 @@ gate line, each drain coupled into every load through the PMOS overlap capacitan
 At VCON_HIGH the loads demand 1.3-1.8 times the amplifier current. They enter triode near the top of the drain
 window, the drain resistance falls, and the drain poles sit above the band at tt and at the fast corners. At
 VCON_LOW they demand 1.1-1.45 times the amplifier current, both devices of each stage stay saturated, and the
-drain resistance is set by the divider (1.2 kohm Thevenin at 0.45 VDD) and the output resistances. The drain
+drain resistance is set by the divider (1.0 kohm Thevenin, 0.40 V open circuit) and the output resistances. The drain
 poles then move down and cancel part of one differentiation.
 
 ## 2. Devices
@@ -58,31 +58,57 @@ The sizes and their reasons are given in the following table.
 | MP4 | sg13_lv_pmos 24 um (12 x 2 um) | the same drain level as A1-A3 with the driver as load |
 | MPD | sg13_lv_pmos 2 um | load mirror diode |
 | MT0 | sg13_lv_nmos 2.3 um, gate BT | base current, sets the VCON_LOW ratio |
-| MT | sg13_lv_nmos 1.1 um, gate BT | steered current, sets the VCON_HIGH ratio; larger puts the fast drains over 0.95 V |
+| MT | sg13_lv_nmos 1.107 um, gate BT | steered current, sets the VCON_HIGH ratio; larger puts the fast drains over 0.95 V |
 | MV, MR | sg13_lv_nmos 2 um | steering pair, Vgs near 0.7 V so that ST stays under PX |
 | MPX, MPY | sg13_lv_pmos 10 um | low density, PX at 0.41-0.68 V |
 | MND, MNS | sg13_lv_nmos 30 um, L 1 um | low-voltage sink at PG |
 | RND | rppd 800 ohm | drain of MND near PG |
 | RV1, RV2 | rppd 25 k / 15 k | VREF = 0.375 VDD, 30 uA |
-| C1 | cap_cmim 20 fF | early gain kept small: G1 inside 0.52-1.05 V at every corner |
-| R1 | rppd 286 ohm (w 1 um, l 1.1 um) | at least one square; input corner 8.9-10.2 GHz |
-| C2-C4 | cap_cmim 35 fF | about the next gate's input |
-| R2-R4 | rppd 300 ohm (w 1 um, l 1.15 um) | corner against gain; 400 ohm gave 0.44 f_low/f_pk with 4.4 GHz corners |
-| C5 | cap_cmim 40 fF | last section into the driver input |
-| R5, R5a | rppd 260 ohm each (w = l = 1 um), in parallel | 130 ohm with each resistor one square; corner 11-14.8 GHz |
+| C1 | cap_cmim 23 fF | early gain kept small: D1 stays near its window at tt |
+| R1 | rppd 436 ohm (w 1 um, l 1.41 um) | input section |
+| C2, C3 | cap_cmim 27 fF, 33 fF | about the next gate's input |
+| R2, R3 | rppd 417 ohm, 388 ohm (w 1 um) | corner against gain, from the chain search |
+| C4 | cap_cmim 59 fF | more signal into A4 |
+| R4 | rppd 330 ohm (w = l = 1 um) | one square, the lowest single resistor |
+| C5 | cap_cmim 70 fF | last section into the driver input |
+| R5, R5a | rppd 580 ohm each (w 1 um, l 1.96 um), in parallel | 290 ohm, corner near 5 GHz with the driver's input |
 | RB1-RB4, RBT, RPG1-RPG4 | rppd 2.2 kohm | bias feeds, no DC current from the bias lines |
-| CB1-CB4 | cap_cmim 2 pF | B_k at AC ground, shelf C_k / (C_k + CB_k) under -35 dB |
+| CB1-CB4 | cap_cmim 2 pF | B_k at AC ground, shelf C_k / (C_k + CB_k) under -29 dB |
 | CPG1-CPG4 | cap_cmim 1 pF to VDD | load gate of each stage decoupled locally |
 | CBT, CNX, CVR | cap_cmim 500, 300, 300 fF | tail gate, NX and VREF decoupling |
-| RDA_k / RDB_k | rppd 3.2 k / 1.92 k | drain divider, 0.45 VDD and 1.2 kohm Thevenin |
+| RDA_k / RDB_k | rppd 3.03 k / 1.49 k | drain divider, 0.40 V open circuit and 1.0 kohm Thevenin |
 | CWG_k, CWD_k | cparasitic 4 fF | wire estimate on G_k and D_k until drawn |
-| CBP1-CBP5 | cparasitic 0.5-0.9 fF | bottom plate of C1-C5 at 0.04 fF/um2 until drawn |
+| CBP1-CBP5 | cparasitic 0.6-1.9 fF | bottom plate of C1-C5 at 0.04 fF/um2 until drawn |
 
 The bottom plate of each section capacitor faces the driving node (IMP or D_k). The Magic extraction file of the
 kit gives 7.1 aF/um2 for Metal5 over substrate as its area term; the estimate of 0.04 fF/um2 also covers fringe
 and routing under the plate.
 
+The section capacitors and resistors, the drain divider and MT were chosen together with the driver by a bounded
+search on a parameterised copy of both blocks in the whole analog chain (numir_analog through the package model,
+tt, V_CON high, fixed seeds, three runs a step). It maximised the ANT amplitude with the ratio f_low/f_pk weighted,
+the drain levels inside their window and the supply current bounded.
+
 ## 3. Figures
+
+The figures in this paragraph and the next table are at tt only, with the present sizes. They come from `signoff sim
+signoff/numir.toml BENCH --corner tt` on the schematic netlists, with numir_bias as it stood in the working tree.
+The shaper bench gives a shaper current of 10.38 mA (9.40 mA at VCON_LOW), SH of 99.8 mVpp (116.4 mVpp at
+VCON_LOW), a shaper peak of 7.28 GHz with f_low 3.18 GHz, and e2g 2.56 dB. The drains sit at 0.745 V (VCON_HIGH)
+and 0.596 V (VCON_LOW), and D1 swings from 0.226 to 0.961 V at VCON_HIGH. The shaper_ac bench gives the following
+small-signal figures.
+
+| Figure | tt |
+|---|---|
+| corners 1-3 (GHz) | 6.55, 6.42, 6.51 |
+| corners 4, 5 (GHz) | 4.70, 5.14 |
+| poles 1-4 (GHz) | 10.3, 9.46, 6.97, 6.77 |
+| gain-bandwidth 1-4 (GHz) | 27.0, 24.6, 17.6, 18.6 |
+| shaper_ac peak (GHz) | 9.77 |
+
+The five-corner tables below were taken with the previous sizes (C1 20 fF, C2-C4 35 fF, C5 40 fF, R1 286 ohm,
+R2-R4 300 ohm, R5 130 ohm, a 1.2 kohm divider) and have not been run again with the present ones.
+
 
 All figures come from the schematic netlist with the estimated wire loads, and every run is one bench at one
 corner through `signoff sim build/dev/shaper.toml BENCH --corner C` (the development configuration holds the five
@@ -158,7 +184,7 @@ MP1 current over the A1 current.
 
 ## 4. Status
 
-The following are met on the schematic: the current at tt (9.86 mA), every drain DC level inside 0.25-0.95 V at
+The list below refers to the previous sizes, except where tt is named above. The following were met on the schematic: the current at tt (9.86 mA), every drain DC level inside 0.25-0.95 V at
 both levels and every corner, the stage gain-bandwidth at tt, slow_cold and the fast corners, the drain poles
 above the peak at tt and the fast corners, corners 1 and 5 at or near 9.5 GHz, and e2g at tt and the fast corners.
 
