@@ -41,7 +41,7 @@ set driver_nodes = ( xdriver.g1 xdriver.d1 xdriver.g2 xdriver.d2 xdriver.g3 xdri
 
 * operating point at full supply
 op
-let nop = 60
+let nop = 100
 let opv = vector(nop)
 let k = 0
 foreach inst xh xl
@@ -51,7 +51,7 @@ foreach inst xh xl
   end
 end
 
-tran 0.1n 1.1u 0 1n
+tran 0.1n 1.1u 0 0.2n
 let tramp = 100e-9
 let settle = 0
 let bad = 0
