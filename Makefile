@@ -66,7 +66,7 @@ trim-sweep: netlist
 meas-test:
 	tclsh tests/all.tcl
 
-signoff: netlist
+signoff: netlist layout
 	@rc=0; for cfg in signoff/*.toml; do \
 	  case $$cfg in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$cfg"; signoff run $$cfg || rc=1; \
@@ -74,8 +74,33 @@ signoff: netlist
 
 test: meas-test signoff
 
+# The drawn shaper: Magic script, EXTBlock over rppd, picture; LVS against the netlist without wire loads.
+PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),/opt/eda/bin/python3)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := $(BUILD)/layout
+
+layout: $(LAYOUT)/numir_shaper.gds $(LAYOUT)/numir_shaper.lvs.spice
+
+$(LAYOUT)/numir_shaper.gds: layout/numir_shaper.tcl layout/extblock.py layout/png.py
+	@mkdir -p $(LAYOUT)
+	rm -f $(LAYOUT)/*.mag $(LAYOUT)/numir_shaper.magic.gds
+	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/numir_shaper.tcl > magic.log 2>&1
+	@grep -q '^DRC count 0$$' $(LAYOUT)/magic.log || { grep -E '^DRC|rror' $(LAYOUT)/magic.log; echo "make layout: Magic DRC not clean or script failed"; exit 1; }
+	$(PYTHON) layout/extblock.py $(LAYOUT)/numir_shaper.magic.gds $@
+	$(PYTHON) layout/png.py $@ doc/numir_shaper_layout.png 1400 520
+
+$(LAYOUT)/numir_shaper.lvs.spice: $(NET)/numir_shaper.spice
+	@mkdir -p $(LAYOUT)
+	grep -v ' cparasitic ' $< > $@
+
+lvs: layout
+	signoff run signoff/shaper.toml --only drc,lvs
+
+pex: layout
+	signoff extract signoff/shaper.toml numir_shaper
+
 # Parts of the specification not yet built: each is a row of signoff/pending.
-layout lvs pex model datasheet:
+model datasheet:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1
 
 clean:
