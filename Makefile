@@ -1,9 +1,6 @@
-# NUMIR: the make targets of the transmitter IP. Run from the project's root.
-#   make netlist                  the leaves' netlists (xschem) and the logic's gate-level SPICE (Yosys) in build/
-#   make sim CORNER=tt VCON=high  the whole transmitter at one corner: peak, -10 dB band, amplitude, duration
-#   make corners                  bench tx at the five corners of the locked limits file
-#   make mc                       bench tx over the fixed-seed mismatch run at tt
-#   make test                     what CI runs: the measurement tests, then signoff run on each configuration
+# ----------------------------------------------------------------------------------------------------------
+# Makefile: build, simulate, draw and sign off NUMIR
+# ----------------------------------------------------------------------------------------------------------
 SHELL := /bin/bash
 .DEFAULT_GOAL := netlist
 PDK ?= ihp-sg13g2

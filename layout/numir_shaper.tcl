@@ -29,8 +29,8 @@ set table {
     R2    rppd   1      1.33  1
     R3    rppd   1      1.22  1
     R4    rppd   1      1     1
-    R5    rppd   1      1.96  1
-    R5a   rppd   1      1.96  1
+    R5    rppd   1      6.5   1
+    R5a   rppd   1      6.5   1
     RB1   rppd   0.5    4.23  1
     RB2   rppd   0.5    4.23  1
     RB3   rppd   0.5    4.23  1

@@ -324,11 +324,11 @@ C {sg13g2_pr/cap_cpara.sym} 5500 150 0 0 {name=CBP5 model=cparasitic C=1.87f spi
 C {devices/lab_pin.sym} 5500 120 0 0 {name=l173 sig_type=std_logic lab=D4}
 C {devices/lab_pin.sym} 5500 180 0 0 {name=l174 sig_type=std_logic lab=VSS}
 T {bottom-plate estimate of C5} 5520 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5650 100 0 0 {name=R5 w=1e-6 l=1.96e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5650 100 0 0 {name=R5 w=1e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 5650 70 0 0 {name=l175 sig_type=std_logic lab=SH}
 C {devices/lab_pin.sym} 5650 130 0 0 {name=l176 sig_type=std_logic lab=VSS}
-T {R5 580 ohm to VSS} 5670 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5800 100 0 0 {name=R5a w=1e-6 l=1.96e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R5 1.74 kohm to VSS} 5670 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5800 100 0 0 {name=R5a w=1e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 5800 70 0 0 {name=l177 sig_type=std_logic lab=SH}
 C {devices/lab_pin.sym} 5800 130 0 0 {name=l178 sig_type=std_logic lab=VSS}
-T {in parallel with R5: 290 ohm, corner near 8 GHz with the driver's input} 5820 40 0 0 0.2 0.2 {}
+T {in parallel with R5: 870 ohm, which raises SH by a third on the extracted core; the last corner falls to about 1.5 GHz with the driver input} 5820 40 0 0 0.2 0.2 {}

@@ -1,0 +1,200 @@
+=========================
+NUMIR design review table
+=========================
+
+1. Scope
+========
+
+The plan of the transmitter was reviewed twice before circuit work: once before the first whole circuit
+(findings R1-R10), and once after it, on its netlists and block benches (findings R11-R27 and two cases of a
+separate review of the amplitude budget). The table below gives each failing case, its severity, the fix or the
+reason for none, and the test or run that covers it. Runs are ``signoff sim signoff/numir.toml BENCH --corner C``
+unless another command is named; every figure is from the schematic unless it says extracted.
+
+Severity: *high* stops a binding row or the sign-off, *medium* hides a fault or weakens a figure, *low* is a
+fault of documentation or method.
+
+2. Findings
+===========
+
+The first table holds the findings of the plan's first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - R1
+     - slow_cold with shaper and driver at their floors: ANT under 200 mVpp (the budget was closed in dB sums)
+     - high
+     - Node-by-node budget: bench tx prints the DC level and the swing of every amplifier gate and drain, SH and
+       ANT at both V_CON levels (``dc_*``, ``min_*``, ``max_*``)
+     - bench tx at every corner; the swing table in doc/blocks/shaper.md
+   * - R2
+     - tt, peak trimmed to 5.8 GHz: f_low 2.9-3.0 GHz because each section is loaded by the next gate
+     - high
+     - Each section sized with the next gate and the driving drain's resistance; design centre 6.3 GHz
+     - bench shaper_ac (section corners, loaded by the real driver); row f_low
+   * - R3
+     - slow_hot: the CS stages cannot give their gain with poles near 10 GHz inside the current budget
+     - high
+     - Stages sized from gm/C; gain-bandwidth printed per stage
+     - bench shaper_ac (``shaper_gbw_k_ghz`` at each corner); row power
+   * - R4
+     - every tx run: the trim measured single pulses, which the slot rule refuses
+     - high
+     - Each trim step runs the burst 0111 and measures the third pulse with the rows' procedure
+     - tests/tx.test ``trim-slot-is-row-slot``
+   * - R5
+     - fast corners: the peak jumps to the second lobe past the first null 1/W
+     - medium
+     - Both ends run first and must bracket; a peak above 1/W is refused
+     - ``make trim-sweep CORNER=C``; tx.trim_at_limit
+   * - R6
+     - any corner: a baseline step corrupts the 2 GHz reading
+     - high
+     - Slot centred on the energy centroid, end windows 1 ns clear of it, ends within 0.5% of the peak
+     - tests/meas.test ``step-refused``
+   * - R7
+     - tt: a model of W, RC and a flat gain sits 4-15% high
+     - medium
+     - The model takes fitted poles and zeros and the driver's two poles
+     - row model_agreement (the model is listed in signoff/pending)
+   * - R8
+     - the fault run: a shaper time-constant slip is trimmed away and fails nothing
+     - medium
+     - The model's fault is planted out of the trim's reach
+     - listed in signoff/pending with the model (fault_model)
+   * - R9
+     - every corner: the start-up latch test called correct shaper nodes latched
+     - medium
+     - Latch window only on the driver's output inverter; every other node against its own operating point
+       (R20)
+     - bench startup at every corner
+   * - R10
+     - CI past 30 minutes: 2 ps steps and single-pulse trims
+     - medium
+     - 4 ps maximum step, 10-bit records, at most seven trim runs without the logic (R25)
+     - the run times in section 3
+
+The second table holds the findings of the second review and its two cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - R11
+     - tt: stage corners at 2.1-2.8 GHz and drain poles at 3-4.4 GHz, f_low 2.18 GHz
+     - high
+     - Second cut of numir_shaper: smaller sections, stages sized for gain-bandwidth
+     - bench shaper_ac prints each section's corner, drain pole and gain-bandwidth; row f_low
+   * - R12
+     - slow_hot: VDD-ratio gate dividers, gm -30%, ANT 54 mVpp
+     - high
+     - numir_bias, a Vgs/R reference whose replica compares; every amplifier gate at NBIAS through its section
+       resistor
+     - bench bias, row bias_gm (gm of a shaper-sized NMOS within 0.8-1.2 of tt at every corner)
+   * - R13
+     - slow_cold: the output inverter at its trip point has 48 mV of overdrive
+     - high
+     - NMOS current from NBIAS, PMOS gate on a slow divider of the output
+     - bench driver (gain and go/VDD at every corner)
+   * - R14
+     - every corner: the driver falls 8 dB from 3 to 8 GHz
+     - high
+     - Stage currents from the reference, gate high-passes that trim the low-band gain
+     - bench driver (``driver_tilt_db`` at every corner); row driver_gain
+   * - R15
+     - fast_cold: the V-to-I in deep triode at V_CON high, e2g 0.84 dB
+     - high
+     - Load current from the reference, steered by a differential pair on V_CON
+     - row e2g_suppression at every corner
+   * - R16
+     - any corner: a rail or bias-line loop that an ideal supply hides
+     - high
+     - bench/package.spice in every transmitter bench; numir_decap (damped) on chip; each bias line decoupled per
+       stage
+     - benches tx, stability, startup, bias and driver through the package
+   * - R17
+     - driver poles optimistic: no bottom plates, wire loads for a core too small
+     - medium
+     - A cparasitic bottom-plate estimate on every cap_cmim of a leaf still on schematic; wire loads from the
+       floorplan; the drawn shaper extracted
+     - the estimates in the leaves; signoff/shaper.toml
+   * - R18
+     - block benches with stand-in loads read device internals, and break on an extracted cell
+     - medium
+     - Each block bench loaded by the next real cell, reading ports and labelled nets only
+     - the decks bench/shaper.sp, shaper_ac.sp, driver.sp
+   * - R19
+     - the review table claimed a start-up fault that was deleted
+     - low
+     - This table names each fault and its row: the bias source-resistor slip (row bias_gm), the driver
+       feedback slip (listed in signoff/pending, not caught)
+     - signoff/numir.toml [[fault]] entries
+   * - R20
+     - slow_cold and fast_cold: the fixed 0.95 V window sat under the design's own drain levels
+     - medium
+     - Each node's window from its own operating point at that corner; idle current from the transient
+     - bench startup (``settle_ns``, ``idle_current_ma``)
+   * - R21
+     - fast_cold: early gain that tracks gm drives D1 past its window
+     - high
+     - Small early gain; late gain by resistor ratios in the driver
+     - bench tx swing figures at fast_cold
+   * - R22
+     - fast_hot at V_CON low looks like slow_cold at V_CON high
+     - high
+     - Steered load current: each level's ratio is a device ratio
+     - row e2g_suppression; the ratios in doc/blocks/shaper.md
+   * - R23
+     - slow_cold at 1.14 V: a two-branch Vgs/R reference ends at zero current
+     - high
+     - The replica compares; no op-amp stack; start-up circuit; the loop's margins are rows of bench bias
+     - bench startup (reference at zero current voids the figure); rows bias_phase_margin, bias_gain_margin
+   * - R24
+     - any corner with the package: the falling CLK edge inside the slot's end window
+     - high
+     - The clock-aligned mean of the record's zero-bit periods is subtracted before the slot is cut;
+       feedthrough_mv printed
+     - tests/tx.test ``background-artefact``; tx.feedthrough_mv
+   * - R25
+     - CI past 30 minutes: a tx run inside a whole run takes up to 4.6 times its time alone
+     - medium
+     - Trim trials without the logic; faults on short benches
+     - CI's total (section 3)
+   * - R26
+     - a step or drift that the end rule accepts moved the 2 GHz figure by 1.6 dB
+     - high
+     - Line baseline through both end windows (a drift leaves nothing); e2g refused when the ends' difference
+       could move the 2 GHz reading by more than 0.5 dB
+     - tests/meas.test ``step-drift-2ghz``
+   * - R27
+     - tt: the V_CON-high pulse had a second- or third-order shape
+     - high
+     - Gaussian-derivative order fitted in least squares at both levels; rows order_high and order_step
+     - tests/meas.test ``order-known``, ``order-halved-width``, ``order-sign``; rows order_high, order_step
+   * - Case 1
+     - V_CON low nearly dead and still passing every row
+     - high
+     - A one under 200 mVpp counts as a bit error in both records; row amplitude_vcon_low
+     - tests/tx.test ``bit-errors-missing``; row amplitude_vcon_low
+   * - Case 2
+     - the amplitude budget left out the driver's input load
+     - high
+     - Driver input bounded at 60 fF and the last section sized for it; driver gain at the slow corners
+     - rows driver_input_cap, driver_gain
+
+3. Run times
+============
+
+RUNTIMES_PLACEHOLDER

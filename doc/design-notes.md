@@ -1,9 +1,9 @@
 # NUMIR design notes: failures met, with cause and fix
 
 Each note is one failure met while building the design, with its cause and its fix. Figures come from the
-schematic (ngspice 45, the kit's models) unless said otherwise; the block notes in docs/blocks/ give the runs.
+schematic (ngspice 45, the kit's models) unless said otherwise; the block notes in doc/blocks/ give the runs.
 
-## numir_impgen (docs/blocks/impgen.md)
+## numir_impgen (doc/blocks/impgen.md)
 
 1. **A line of three inverters was too slow.** Narrowest FWHM 103-140 ps at tt. Cause: each inverter of this kit
    costs 30-45 ps at those loads. Fix: one inverter and the transmission gate, the gate driving the NAND3's input,
@@ -16,7 +16,7 @@ schematic (ngspice 45, the kit's models) unless said otherwise; the block notes 
    output inverter (strong NMOS) sharpens the trailing edge.
 5. **VN_MIN at 0.75 V left fast_hot's widest at 84 ps.** Fix: VN_MIN = 0.73 V (fast_hot 88.9 ps, fast_cold 107 ps).
 
-## numir_shaper (docs/blocks/shaper.md)
+## numir_shaper (doc/blocks/shaper.md)
 
 1. **V_CON high could not turn the loads on.** PB stayed at 0.26 V or more; the V_CON-high pulse was the low-order
    one. Cause: PB cannot fall below the V-to-I's own I x RS drop. Fix: RS 200 ohm, a 16 um V-to-I NMOS, and PMOS
@@ -35,7 +35,7 @@ schematic (ngspice 45, the kit's models) unless said otherwise; the block notes 
 6. **Bench: ngspice's `spec` refused a 10 MHz step on a 5 ns record; a vector named `pi` shadowed the constant.**
    Fix: the bench sums the Fourier integral directly, with its own names.
 
-## numir_driver (docs/blocks/driver.md)
+## numir_driver (doc/blocks/driver.md)
 
 1. **Inverter-only gain-bandwidth (first cut): -7.6 dB at tt.** Cause: an inverter at its trip point has both gates
    near 0.6 V, where gm/(2 pi Cgg) is only about 19 GHz. Fix: self-biased NMOS shunt-feedback stages (gates at
@@ -72,3 +72,52 @@ schematic (ngspice 45, the kit's models) unless said otherwise; the block notes 
 5. **The start-up deck's loop variables did not expand inside a node name** (`$inst.$n` reads as one variable in
    ngspice). Fix: `{$inst}.{$n}`. The first run then printed a settle time although its measures had failed; the
    sign-off command voided it, as it voids any run with an ngspice error.
+
+## Second cut: numir_bias (doc/blocks/bias.md)
+
+1. **A dense PMOS mirror starved the replica at slow_cold (gm -38%), and fast_hot oscillated.** Cause: the NMOS
+   replica needs 0.79-0.84 V at 100 uA/um and a PMOS at 50 uA/um about 0.9 V, so the mirror feeding NBIAS went into
+   triode. Fix: the mirror runs at about 8 uA/um and PBIAS is made in a branch of its own.
+2. **The reference latched high** (NBIAS near VDD, 1.2-1.7 mA). Cause: the path PG, MP1, Y, MN3 gains more current
+   at large signal than the replica can sink. Fix: source resistor RS3 on MN3.
+3. **4 pF on NBIAS made the loop unstable.** Cause: above the NBIAS pole only the positive path through MP1
+   remains. Fix: the dominant pole on Y (CY, 4 pF), NBIAS kept small.
+4. **Loaded by the real shaper and driver, the reference oscillated with a period of about 400 ns.** Cause: the
+   consumers' bias decoupling (about 17 pF behind 2.2 kohm) sat on the loop's own node, as in note 3. Found by
+   bench startup on the whole transmitter. Fix: the loop node is now NREF, inside the cell, and NBIAS is a copy
+   outside the loop (MP6 into the diode MN6).
+5. **With that copy at 100 uA, start-up took 228 ns at tt** (row: 200 ns). Cause: 100 uA charges 17 pF in about
+   140 ns. Fix: the copy runs at 300 uA (91 ns at tt).
+
+## Second cut: numir_shaper (doc/blocks/shaper.md)
+
+1. **One shared load-gate line coupled each drain into every load** through the PMOS Cgd. Fix: each load gate is
+   fed from PG through 2.2 kohm and decoupled to VDD by 1 pF.
+2. **The tail of the steering pair was starved at the slow corners.** Cause: the pair's drain sat at PG
+   (0.14-0.19 V). Fix: the steered current goes through its own low-density PMOS diode and mirror into the sink
+   that feeds the load diode.
+3. **The sink lost 11-27% of its reference's current** (drain voltages far apart, DIBL at low density). Partial fix:
+   L = 1 um and a resistor that brings the reference's drain toward PG.
+4. **Load degeneration starved the loads** (drains at 0.13-0.3 V). Dropped.
+5. **The triode mode moves with the corner.** A PMOS load in triode holds its drain a fixed Vsd below VDD, and the
+   demanded load ratio moves about 17% over the corners. Not closed: listed in signoff/pending.
+
+## Second cut: numir_driver (doc/blocks/driver.md)
+
+1. **Output inverter near triode.** Cause: with the NMOS current from NBIAS and the PMOS self-biased from the
+   output, the output sat at VDD - Vsg (0.30-0.42 V). Fix: the PMOS gate on a slow divider of the output, and a
+   wider PMOS (output 0.44-0.64 VDD over the corners).
+2. **Gain margin read at the unity crossing itself** (always 0 dB) where the phase never reaches 180 deg below
+   30 GHz. Fix: the largest loop gain is searched from where it stops falling after the crossing.
+3. **ngspice's meas does not take a differential v(a,b).** Fix: the difference is a vector of its own.
+
+## The level above and the benches
+
+1. **The package's bond wires rang with the decoupling** (1 nH and 40 pF, about 560 MHz, for many periods), and each
+   CLK edge put 30-70 mV on ANT. Cause: an undamped LC on the supply. Fix: 40 of the 60 pF of decoupling through
+   6.5 ohm of rsil (numir_decap), and VSS on four bond wires, VDD on two (bench/package.spice): the ring dies
+   within about 1 ns.
+2. **The trim's judged slot was refused** (ends 0.75-1.5% of the peak apart) although the background was removed.
+   Cause: what is left at each falling CLK edge depends on DQ's level (the NAND3's DQ device is 88 um), so the zero
+   bit of 0111 is not a perfect background for a one, and a 100 mVpp pulse leaves it over 0.5% of its peak. Not a
+   measurement fault: the pulse is too small. See the amplitude rows in signoff/pending.
