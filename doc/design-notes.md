@@ -111,6 +111,39 @@ schematic (ngspice 45, the kit's models) unless said otherwise; the block notes 
    30 GHz. Fix: the largest loop gain is searched from where it stops falling after the crossing.
 3. **ngspice's meas does not take a differential v(a,b).** Fix: the difference is a vector of its own.
 
+## The chain re-sized together (doc/blocks/shaper.md, doc/blocks/driver.md)
+
+1. **The whole chain gave 90-112 mVpp at ANT at tt.** Node by node at 6.3 GHz: IMP to G1 -13.9 dB, each amplifier
+   +6 to +7 dB, each middle section about -10 dB, D4 to SH -13.7 dB, the driver +12.8 dB. Fix: a bounded,
+   fixed-seed search over the sections, the drain dividers and the driver, and a fifth driver stage (209 mVpp at
+   tt, schematic). The chain still behaves as a third-order derivative below the peak (listed).
+2. **The driver amplified a ring of the chip rail near 1 GHz into ANT** (f_low read 0.58 GHz, the fit order 2).
+   Cause: each one bit draws about 0.5 pC more from the supply, and the driver's resistor loads passed the rail's
+   ring on. Fix: driver stages 1-3 on a filtered rail (VDDF: 15 ohm of rsil and 20 pF).
+3. **The chip's VSS moves by about a fifth of ANT**, because ANT returns its current through the VSS bond wires.
+   Block benches read SH against the chip's VSS.
+
+## The drawn shaper (layout/numir_shaper.tcl)
+
+1. **A Tcl procedure named `units` replaced Magic's own command.** Fix: renamed.
+2. **`gencell` refuses a cell placed exactly on an identical one.** Fix: each new cell is parked at a spot of its
+   own, then moved.
+3. **`findlabel` on a missing label leaves the box where it was** and raises no error, so wrong pin positions
+   were read. Fix: a sentinel box before each lookup, checked after it.
+4. **Metal2 spacing and area (M2.b, M2.d) at gate bars, resistor heads and single gate pads.** Fix: bars raised,
+   0.4 um pads, single bars lengthened.
+5. **A gate bar's Metal2 ran over a dummy's gate pad** and merged BT and NX into VSS in LVS. Fix: that extension is
+   on Metal3.
+6. **rppd 0.6 um apart broke the EXTBlock spacing (EXTB.b).** Fix: 1 um between resistors.
+7. **With resistance extracted, 36-53 ohm between the supply ports and the amplifier sources** halved the current
+   (10.0 to 4.5 mA). Fix: 2.4 um supply tracks on Metal1-3 with via arrays every 3 um (4-7 ohm).
+8. **The drawn wire loads are two to four times the schematic's estimates** (D_k about 18 fF) and took a third of
+   SH at tt, so the whole circuit lost its 200 mVpp at tt (169 mVpp, 7 bit errors, extracted). Fix: R5 raised
+   from 2 x 580 ohm to 2 x 1.74 kohm (214 mVpp). Four variants were run at tt with the extracted core: R5 2 x 1.2
+   kohm (201 mVpp, e2g 3.98 dB), R5 2 x 1.2 kohm with a 1.4 times wider output inverter (221 mVpp, 2.24 dB), R5
+   2 x 870 ohm with that inverter (207 mVpp, 2.37 dB), and R5 2 x 1.74 kohm (214 mVpp, 2.54 dB, kept). Every step
+   that raised the amplitude lowered the 2 GHz suppression (listed).
+
 ## The level above and the benches
 
 1. **The package's bond wires rang with the decoupling** (1 nH and 40 pF, about 560 MHz, for many periods), and each

@@ -4,7 +4,7 @@
 
 The shaper is a chain of five RC differentiators separated by four common-source NMOS amplifiers (A1 to A4),
 after "Compact CMOS IR-UWB transmitter using variable-order Gaussian pulse generator". Each section is a series
-cap_cmim C_k and a shunt rppd R_k. R1 to R4 return to a gate bias node B_k. R5 (two 580 ohm resistors in
+cap_cmim C_k and a shunt rppd R_k. R1 to R4 return to a gate bias node B_k. R5 (two 1.74 kohm resistors in
 parallel) returns to VSS, so SH sits at 0 V DC and the driver couples through its own input capacitor. Each
 amplifier load is a PMOS mirror output MP_k, and an rppd divider (RDA_k, RDB_k) defines each drain.
 
@@ -71,7 +71,7 @@ The sizes and their reasons are given in the following table.
 | C4 | cap_cmim 59 fF | more signal into A4 |
 | R4 | rppd 330 ohm (w = l = 1 um) | one square, the lowest single resistor |
 | C5 | cap_cmim 70 fF | last section into the driver input |
-| R5, R5a | rppd 580 ohm each (w 1 um, l 1.96 um), in parallel | 290 ohm, corner near 5 GHz with the driver's input |
+| R5, R5a | rppd 1.74 kohm each (w 1 um, l 6.5 um), in parallel | 870 ohm: with the drawn core's wire loads SH rises by about a third (the extracted tx run at tt went from 169 to 214 mVpp); the last corner falls to about 1.5 GHz with the driver's input |
 | RB1-RB4, RBT, RPG1-RPG4 | rppd 2.2 kohm | bias feeds, no DC current from the bias lines |
 | CB1-CB4 | cap_cmim 2 pF | B_k at AC ground, shelf C_k / (C_k + CB_k) under -29 dB |
 | CPG1-CPG4 | cap_cmim 1 pF to VDD | load gate of each stage decoupled locally |
@@ -182,7 +182,34 @@ MP1 current over the A1 current.
 | carried, VCON_HIGH | 1.15 | 1.09 | 1.14 | 1.20 | 1.19 |
 | carried, VCON_LOW | 1.09 | 1.03 | 1.02 | 1.14 | 1.14 |
 
-## 4. Status
+## 4. Layout
+
+The core is drawn by `layout/numir_shaper.tcl`, a Magic script that places the kit's devices from a size table
+at its top and wires them with explicit tracks and stubs. `make layout` writes `build/layout/numir_shaper.gds`
+(with EXTBlock added over each rppd by `layout/extblock.py`) and the picture below; `make lvs` and `make pex`
+run the sign-off command's DRC, LVS and extraction on it (`signoff/shaper.toml`).
+
+![numir_shaper layout](../numir_shaper_layout.png)
+
+The floorplan is one device row between two routing channels. The bias and steering block sits at the left end,
+then the four stages, each with its section, amplifier, drain divider and load, then C5 and R5. The caps whose
+bottom plate is VSS form a row below the lower channel, and the load-gate decoupling caps sit above the upper
+channel over their stages. The mirrors are matched as follows.
+
+| Devices | Arrangement |
+|---|---|
+| MPX, MPY | 5 + 5 single-finger units interleaved, a dummy at each end |
+| MND, MNS | 15 + 15 units interleaved, dummies at the ends |
+| MT0, MT | common centroid, dummy-MT0-MT-MT0-dummy |
+
+The load diode MPD is not matched with its loads: it sits beside MPX and MPY, 40-130 um from MP1-MP4, and each
+load gate has its own RC filter. The drawn core measures 313 x 88 um (27,590 um2). Its extracted wiring adds
+about 8.6-9.3 fF on each gate G_k and 17.6-18.7 fF on each drain D_k, against the schematic's 4 fF estimates,
+and lowered SH at tt from 99.8 to 68.8 mVpp before R5 was raised (bench shaper, signoff/shaper.toml, capacitance
+only). With resistance extracted as well, SH fell to 54.2 mVpp in a development run; the sign-off uses the
+capacitance-only extraction.
+
+## 5. Status
 
 The list below refers to the previous sizes, except where tt is named above. The following were met on the schematic: the current at tt (9.86 mA), every drain DC level inside 0.25-0.95 V at
 both levels and every corner, the stage gain-bandwidth at tt, slow_cold and the fast corners, the drain poles
