@@ -37,26 +37,26 @@ $(NET)/numir_ctrl.spice: $(BUILD)/ctrl/numir_ctrl.gl.v rtl/gl2spice.py
 	python3 rtl/gl2spice.py $< $(KIT_SPICE) $@ clk=CLK data=DATA test=TEST rst_n=RST_N dq=DQ
 
 # One corner of bench tx, nominal (no mismatch sample), printing the figures of the chosen V_CON level.
-sim: netlist
+sim: netlist layout
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "CORNER must be one of: $(CORNERS)"; exit 2;; esac
 	@case "$(VCON)" in high|low) ;; *) echo "VCON must be high or low"; exit 2;; esac
 	@mkdir -p $(BUILD)/sim
 	signoff sim signoff/numir.toml tx --corner $(CORNER) --samples 0 | tee $(BUILD)/sim/tx_$(CORNER).log
 	@tclsh bench/show.tcl $(VCON) $(CORNER) $(BUILD)/signoff/numir.sim.tx/spec/tx/$(CORNER)/command.log
 
-corners: netlist
+corners: netlist layout
 	@mkdir -p $(BUILD)/sim
 	signoff sim signoff/numir.toml tx --corner $(shell echo $(CORNERS) | tr ' ' ,) --samples 0 | tee $(BUILD)/sim/tx_corners.log
 	@rc=0; for c in $(CORNERS); do \
 	  tclsh bench/show.tcl high $$c $(BUILD)/signoff/numir.sim.tx/spec/tx/$$c/command.log || rc=1; \
 	done; exit $$rc
 
-mc: netlist
+mc: netlist layout
 	@mkdir -p $(BUILD)/sim
 	signoff sim signoff/numir.toml tx --corner tt --samples 10 | tee $(BUILD)/sim/tx_mc.log
 
 # Peak against trim code over the whole range at one corner (design review R5).
-trim-sweep: netlist
+trim-sweep: netlist layout
 	@mkdir -p $(BUILD)/sim
 	signoff sim signoff/numir.toml trim_sweep --corner $(CORNER) --samples 0 | tee $(BUILD)/sim/trim_sweep_$(CORNER).log
 

@@ -194,7 +194,68 @@ The second table holds the findings of the second review and its two cases.
      - Driver input bounded at 60 fF and the last section sized for it; driver gain at the slow corners
      - rows driver_input_cap, driver_gain
 
-3. Run times
+3. Crossings
 ============
 
-RUNTIMES_PLACEHOLDER
+Each block's shortest bench was run once outside CI at crossings that the specification's ranges allow, with the
+drawn shaper extracted, by ``signoff sim build/dev/cross.toml BENCH --corner C`` (a development configuration with
+the corners below; schematic for every other cell). The figures are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - impgen: FWHM range, lowest peak
+     - bias: gm against tt, loop
+     - shaper: SH at V_CON high / low
+     - driver: gain at 6.3 GHz, minimum 3-8 GHz
+   * - ff, 85 C, 1.14 V, best-case passives
+     - 36.6-87.6 ps, 1.03 V
+     - 0.96, PM 102 deg
+     - 34 / 46 mVpp
+     - 6.4 dB, 4.1 dB
+   * - ss, -40 C, 1.14 V, best-case passives
+     - 50.1-220.7 ps, 0.97 V
+     - 1.08, loop gain under 0 dB (no margin)
+     - 72 / 56 mVpp
+     - 11.0 dB, 8.6 dB
+   * - ff, -40 C, 1.26 V, worst-case passives
+     - 29.1-107.1 ps, 1.19 V
+     - 1.03, PM 98 deg
+     - 82 / 159 mVpp
+     - 19.6 dB, 16.3 dB
+   * - tt, 27 C, 1.2 V, worst-case passives
+     - 39.0-129.0 ps, 1.09 V
+     - 0.95, PM 101 deg
+     - 102 / 136 mVpp
+     - 13.6 dB, 10.4 dB
+
+Every block keeps working at the crossings (monotonic trim, a reference at its current, both V_CON levels alive),
+but two cases are weak and are listed in signoff/pending: at fast, hot and low supply the shaper and the driver
+together give about a third of the tt swing, and at slow, cold process with best-case passives the reference's
+loop gain stays under 1, so its current is set by the replica alone.
+
+4. Run times
+============
+
+The run times below were measured in one run of ``.ci/run`` on a clean clone of commit 2b975fd, on 8 cores,
+with the whole ``signoff run`` of both configurations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - What
+     - Wall time
+   * - bench tx inside the run, tt and its ten mismatch samples, slow_hot, the fast corners
+     - 8.7-9 minutes each (the trial runs carry no logic)
+   * - bench tx inside the run, slow_cold
+     - 17 minutes
+   * - ``signoff run signoff/numir.toml``, spec group
+     - 19.8 minutes
+   * - ``signoff run signoff/shaper.toml`` (DRC, LVS, extraction, one row at five corners, the layout fault)
+     - about 1.5 minutes
+   * - the whole ``.ci/run``
+     - 23.8 minutes
+
+The plan's 6 minutes for one long bench inside a whole run is missed (signoff/pending: tx_runtime); the whole
+run stays under 30 minutes.

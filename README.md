@@ -28,7 +28,34 @@ notes are in `doc/blocks/`, the review table in `doc/design_review.rst` and the 
 
 ## 1. Results
 
-RESULTS_PLACEHOLDER
+The figures below come from one run of `.ci/run` on a clean clone of commit 2b975fd (`signoff run
+signoff/numir.toml`), with the drawn shaper extracted (capacitance only) and every other leaf on schematic with
+its wire-load estimates. The V_CON-high pulse is judged unless a row says otherwise. At fast_hot bench tx refused
+its trim slot, so that corner has no tx figure. The mismatch column is the spread of ten fixed-seed samples at tt.
+
+| Row | Limit | tt | slow_hot | slow_cold | fast_cold | fast_hot | mismatch |
+|---|---|---|---|---|---|---|---|
+| Bit errors, both V_CON records | 0 | 0 | 14 | 0 | 7 | none | 0 |
+| Spectral peak (GHz) | 3.5-7 | 4.88 | 4.10 | 4.04 | 5.27 | none | 4.50-4.88 |
+| Lower -10 dB edge (GHz) | >= 3.1 | 2.45 | 2.05 | 0.19 | 2.66 | none | 2.35-2.50 |
+| -10 dB bandwidth (GHz) | >= 1.5 | 7.92 | 6.35 | 8.19 | 9.95 | none | |
+| Peak PSD (dBm/MHz) | <= -41.3 | -59.9 | -62.0 | -51.7 | -63.7 | none | |
+| Amplitude (mVpp) | >= 200 | 214 | 138 | 376 | 177 | none | 209-239 |
+| V_CON-low amplitude (mVpp) | >= 200 | 264 | 123 | 355 | 329 | none | |
+| 2 GHz suppression (dB) | >= 4 | 2.5 | 0.5 | 0.7 | -9.7 | none | |
+| Fitted order, high / low | >= 5, low < high | 3 / 3 | 3 / 3 | 5 / 5 | 3 / 3 | none | |
+| Average power (mW) | <= 36 at tt | 31.3 | 25.2 | 25.6 | 38.3 | none | |
+| Driver loops, phase margin (deg) | >= 45 | 88.5 | 87.9 | 84.2 | 91.2 | 100.2 | |
+| Driver loops, gain margin (dB) | >= 10 | 22.7 | 25.4 | 22.3 | 20.1 | 23.5 | |
+| Start-up (ns) | <= 200 | 111 | 153 | 141 | 74 | 81 | |
+| Reference gm against tt | 0.8-1.2 | 1.00 | 0.83 | 0.99 | 1.16 | 0.97 | |
+| Driver input capacitance (fF) | <= 60 | 50.9 | 48.8 | 50.8 | 53.5 | 51.0 | |
+
+Rows met at every corner: the driver's loops, start-up, the reference's gm and loop margins, the driver's input
+capacitance, and at tt the function, peak, bandwidth, PSD, amplitude and power rows. The lower edge, the 2 GHz
+suppression and the pulse order are missed everywhere, and amplitude at slow_hot and fast_cold; each stands in
+`signoff/pending` with its attempts. The slow_cold pulse carries a low-frequency lobe that sets its lower edge and
+its fitted order. The drawn shaper passes DRC and LVS in `signoff/shaper.toml`; its area is 27,590 um2.
 
 ## 2. Pins
 
