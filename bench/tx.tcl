@@ -45,15 +45,16 @@ proc ::numir::tx::env {name} {
     return $::env($name)
 }
 
-# The PWL of a bit pattern launched on rising CLK edges: bit j is launched 0.2 ns (the SoC's clock-to-out) after the
-# rising edge one period before its firing edge, taken on the falling edge between, with 80 ps edges.
-proc ::numir::tx::data_pwl {bits vdd} {
+# The PWL of a bit pattern with 80 ps edges: bit j's level is set lead seconds before its firing edge. DATA is
+# launched 0.2 ns (the SoC's clock-to-out) after the rising edge one period before; DQ, as numir_ctrl drives it,
+# changes on the falling edge half a period before.
+proc ::numir::tx::bits_pwl {bits vdd lead} {
     variable t_first; variable t_bit
     set pts [list 0 0]
     set level 0
     set j 0
     foreach b [split $bits ""] {
-        set t [expr {$t_first + ($j - 1) * $t_bit + 0.2e-9}]
+        set t [expr {$t_first + $j * $t_bit - $lead}]
         set v [expr {$b ? $vdd : 0.0}]
         if {$v != $level} {
             lappend pts [format %.4e $t] $level [format %.4e [expr {$t + 80e-12}]] $v
@@ -64,29 +65,21 @@ proc ::numir::tx::data_pwl {bits vdd} {
     return "pwl([join $pts { }])"
 }
 
-# The PWL of DQ as numir_ctrl drives it: it changes on the falling CLK edge half a period before each firing edge.
+proc ::numir::tx::data_pwl {bits vdd} {
+    variable t_bit
+    return [bits_pwl $bits $vdd [expr {$t_bit - 0.2e-9}]]
+}
+
 proc ::numir::tx::dq_pwl {bits vdd} {
-    variable t_first; variable t_bit
-    set pts [list 0 0]
-    set level 0
-    set j 0
-    foreach b [split $bits ""] {
-        set t [expr {$t_first + $j * $t_bit - 0.5 * $t_bit}]
-        set v [expr {$b ? $vdd : 0.0}]
-        if {$v != $level} {
-            lappend pts [format %.4e $t] $level [format %.4e [expr {$t + 80e-12}]] $v
-            set level $v
-        }
-        incr j
-    }
-    return "pwl([join $pts { }])"
+    variable t_bit
+    return [bits_pwl $bits $vdd [expr {0.5 * $t_bit}]]
 }
 
 # The deck of one transient: bits at V_CON = vcon with trim code vn. A record carries the logic; a trim trial
 # (logic 0) drives DQ through 50 ohm in its place. The chip is powered through the package model. It writes
 # TAG.ant.txt, TAG.imp.txt and TAG.nodes.txt and prints the mean supply current over the first five bits.
 proc ::numir::tx::deck {tag bits vcon vn {logic 1}} {
-    variable t_first; variable t_bit; variable tstep_max; variable root; variable package
+    variable t_first; variable t_bit; variable tstep_max; variable root
     set dir [env SIGNOFF_DIR]
     set vdd [env SIGNOFF_VDD]
     set nb [string length $bits]
