@@ -11,7 +11,7 @@
 # (Tian, Visvanathan, Hantgan and Kundert, "Striving for small-signal stability"). T > 0 at DC is negative
 # feedback. The other loops stay closed while one is measured.
 #
-# The chip is powered through the package model with 40 pF of decoupling, numir_bias feeds NBIAS and PBIAS, SH is
+# The chip is powered through the package model (bench/package.spice) with numir_decap, numir_bias feeds NBIAS and PBIAS, SH is
 # driven through the 300 ohm rppd of bench driver and ANT drives 50 ohm parallel 200 fF on the board's ground.
 #
 # The sweep stops at 30 GHz, the top of the range in which the kit's models are used here. Phase margin is read at

@@ -61,7 +61,7 @@ below was taken with the second cut and has not been run again at the other corn
 
 The figures below come from `signoff sim build/dev/driver.toml driver --corner C` and `... stability --corner C`,
 one run each, on the schematic netlist with numir_bias as it stood in the working tree. Both benches power the
-chip through the package model (1 nH and 0.2 ohm on each rail, 40 pF of decoupling). SH comes through a 300 ohm
+chip through the package model (for these runs 1 nH and 0.2 ohm on each rail and 40 pF of decoupling; the benches now use bench/package.spice and numir_decap). SH comes through a 300 ohm
 rppd and is taken against the chip's VSS. ANT drives 50 ohm parallel 200 fF on the board's ground.
 
 | Figure | tt | slow_hot | slow_cold | fast_cold | fast_hot |
