@@ -96,9 +96,26 @@ lvs: layout
 pex: layout
 	signoff extract signoff/shaper.toml numir_shaper
 
-# Parts of the specification not yet built: each is a row of signoff/pending.
-model datasheet:
-	@echo "make $@: not built yet; see signoff/pending"; exit 1
+# The real-number model fitted at one corner (bench model); at tt it also refreshes model/numir_tx_tt.params, the
+# parameters that the logic's testbench reads.
+MODEL_RUN := $(BUILD)/signoff/numir.sim.model/spec/model/$(CORNER)
+model: netlist layout
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "CORNER must be one of: $(CORNERS)"; exit 2;; esac
+	@mkdir -p $(BUILD)/model
+	rm -f $(MODEL_RUN)/numir_tx.params
+	signoff sim signoff/numir.toml model --corner $(CORNER) | tee $(BUILD)/model/model_$(CORNER).log
+	@test -s $(MODEL_RUN)/numir_tx.params || { echo "make model: bench model wrote no parameters"; exit 1; }
+	cp $(MODEL_RUN)/numir_tx.params $(BUILD)/model/numir_tx_$(CORNER).params
+	@if [ "$(CORNER)" = tt ]; then cp $(MODEL_RUN)/numir_tx.params model/numir_tx_tt.params; fi
+
+# The datasheet from the last whole sign-off run (make test) and the model; plots need matplotlib, which is
+# installed into build/pylib when the system's Python lacks it.
+PYLIB := $(BUILD)/pylib
+datasheet:
+	@python3 -c 'import matplotlib' 2>/dev/null || PYTHONPATH=$(PYLIB) python3 -c 'import matplotlib' 2>/dev/null \
+	  || python3 -m pip install -q --target $(PYLIB) matplotlib
+	tclsh doc/datasheet.tcl
+	PYTHONPATH=$(PYLIB) python3 doc/plots.py $(BUILD)/datasheet doc
 
 clean:
 	rm -rf $(BUILD)

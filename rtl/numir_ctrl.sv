@@ -1,9 +1,9 @@
-// numir_ctrl: data retiming and test pattern of the NUMIR transmitter.
+// ---------------------------------------------------------------------------------------------------------
+// numir_ctrl.sv   data retiming and PRBS10 test pattern
+// ---------------------------------------------------------------------------------------------------------
 //
-// DATA is launched by the SoC on a rising CLK edge and taken here on the next falling edge, so DQ moves 2.5 ns
-// away from the rising edges that fire the impulse generator (architecture, Risks 4). TEST = 1 selects the internal
-// PRBS10 (x^10 + x^7 + 1) in place of DATA. RST_N clears DQ and seeds the PRBS: asserted asynchronously, released
-// synchronously through two falling-edge flops.
+// DQ is taken on the falling CLK edge, so it moves 2.5 ns away from the rising edges that fire the impulse.
+
 module numir_ctrl (
     input  logic clk,    // CLK, 200 MHz
     input  logic data,   // DATA from the SoC
