@@ -114,8 +114,10 @@ PYLIB := $(BUILD)/pylib
 datasheet:
 	@python3 -c 'import matplotlib' 2>/dev/null || PYTHONPATH=$(PYLIB) python3 -c 'import matplotlib' 2>/dev/null \
 	  || python3 -m pip install -q --target $(PYLIB) matplotlib
-	tclsh doc/datasheet.tcl
+	@mkdir -p $(BUILD)/datasheet
+	tclsh doc/spectra.tcl $(BUILD)/signoff/numir/spec/tx $(BUILD)/datasheet
 	PYTHONPATH=$(PYLIB) python3 doc/plots.py $(BUILD)/datasheet doc
+	python3 doc/datasheet.py
 
 clean:
 	rm -rf $(BUILD)

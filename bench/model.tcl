@@ -55,9 +55,13 @@ proc ::numir::model::ac_deck {} {
     # the fit reads V(SH)/V(IMP) against VSS and V(ANT) against the board, as the port is
     puts $f "Vin src vss dc 0 ac 1"
     puts $f "Rin src imp 40"
-    puts $f "Xbias vdd vss nbias pbias numir_bias"
-    puts $f "Xshaper imp vcon sh vdd vss nbias pbias numir_shaper"
-    puts $f "Xdriver sh ant vdd vss nbias pbias numir_driver"
+    # each block on its own ammeter, for the current by block at the operating point
+    puts $f "Vi_bias vdd vdd_bias 0"
+    puts $f "Vi_shaper vdd vdd_shaper 0"
+    puts $f "Vi_driver vdd vdd_driver 0"
+    puts $f "Xbias vdd_bias vss nbias pbias numir_bias"
+    puts $f "Xshaper imp vcon sh vdd_shaper vss nbias pbias numir_shaper"
+    puts $f "Xdriver sh ant vdd_driver vss nbias pbias numir_driver"
     puts $f "Xw_imp imp vss cparasitic c=5f"
     puts $f "Xw_sh sh vss cparasitic c=5f"
     puts $f "Xw_nbias nbias vss cparasitic c=30f"
@@ -66,12 +70,17 @@ proc ::numir::model::ac_deck {} {
     puts $f "Cpad ant 0 200f"
     puts $f ".control"
     puts $f "set num_threads=1"
-    puts $f "save imp sh ant vss"
-    puts $f "ac dec 100 1e8 1e11"
-    puts $f "wrdata [file join $dir ac_high.txt] v(imp,vss) v(sh,vss) v(ant)"
-    puts $f "alter vvcon dc=$::numir::tx::vcon_low"
-    puts $f "ac dec 100 1e8 1e11"
-    puts $f "wrdata [file join $dir ac_low.txt] v(imp,vss) v(sh,vss) v(ant)"
+    puts $f "save imp sh ant vss i(vi_bias) i(vi_shaper) i(vi_driver)"
+    foreach level {high low} {
+        if {$level eq "low"} { puts $f "alter vvcon dc=$::numir::tx::vcon_low" }
+        puts $f "op"
+        foreach block {bias shaper driver} {
+            puts $f "let ${block}_ma = i(vi_$block) * 1000"
+            puts $f "echo \"${block}_current_${level}_ma = \$&${block}_ma\""
+        }
+        puts $f "ac dec 100 1e8 1e11"
+        puts $f "wrdata [file join $dir ac_$level.txt] v(imp,vss) v(sh,vss) v(ant)"
+    }
     puts $f ".endc"
     puts $f ".end"
     close $f
@@ -298,6 +307,16 @@ proc ::numir::model::run {} {
     catch {close $ac}
     set lf [open [file join $dir model_ac.log] w]; puts -nonewline $lf $text; close $lf
     if {[regexp -nocase {(^|\n)\s*error|singular matrix} $text m]} { error "model: ngspice failed in the AC runs: $m" }
+    set currents {}
+    foreach level {high low} {
+        foreach block {bias shaper driver} {
+            set name ${block}_current_${level}_ma
+            if {![regexp "(?n)^$name = (\\S+)" $text -> v] || ![string is double -strict $v]} {
+                error "model: no $name in the AC runs"
+            }
+            dict set currents $name $v
+        }
+    }
 
     lassign [::numir::tx::clean $ant 0111] bg ant
     set tr [::numir::tx::judge $ant 3]
@@ -355,6 +374,7 @@ proc ::numir::model::run {} {
     dict set out driver_gain_6g3_db [expr {20 * log10([::numir::fit::cabs $g])}]
     set g [::numir::fit::response [dict get $fits high] 6.3e9]
     dict set out shaper_gain_6g3_db [expr {20 * log10([::numir::fit::cabs $g])}]
+    dict for {k v} $currents { dict set out $k $v }
     dict set out vn_trim_v $vn
     dict set out trim_at_limit $at_limit
     dict set out model_seconds [expr {([clock milliseconds] - $t0) / 1000.0}]

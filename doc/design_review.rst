@@ -62,13 +62,17 @@ The first table holds the findings of the plan's first review.
    * - R7
      - tt: a model of W, RC and a flat gain sits 4-15% high
      - medium
-     - The model takes fitted poles and zeros and the driver's two poles
-     - row model_agreement (the model is listed in signoff/pending)
+     - The model takes the impulse as a trapezoid of its FWHM, rise and fall, the shaper's fitted poles and zeros
+       at each V_CON level and the driver's fitted poles into the port, all from runs at the corner it is
+       compared at
+     - row model_agreement at every corner; tests/model.test (fit, sections, impulse, the model in Icarus)
    * - R8
      - the fault run: a shaper time-constant slip is trimmed away and fails nothing
      - medium
-     - The model's fault is planted out of the trim's reach
-     - listed in signoff/pending with the model (fault_model)
+     - The model's fault is a gain slip out of the trim's reach (driver load RL2 at half its resistance). It is
+       caught by a row of bench driver, a short bench, not by tx (R25)
+     - [[fault]] driver_load_resistor_width on row driver_gain_centre; one run of bench model on the patched
+       copy at tt (outside CI): the model's driver gain 12.4 to 9.2 dB, line power -41.1 to -44.5 dBm
    * - R9
      - every corner: the start-up latch test called correct shaper nodes latched
      - medium
@@ -170,7 +174,8 @@ The second table holds the findings of the second review and its two cases.
    * - R25
      - CI past 30 minutes: a tx run inside a whole run takes up to 4.6 times its time alone
      - medium
-     - Trim trials without the logic; faults on short benches
+     - Trim trials without the logic; faults on short benches; bench model trims with the same trial runs and
+       records one burst without the logic
      - CI's total (section 3)
    * - R26
      - a step or drift that the end rule accepts moved the 2 GHz figure by 1.6 dB

@@ -199,6 +199,7 @@ test sv-model-first-order {the model's bilinear sections at 1 ps follow a first-
     }
     expr {$peak > 0.5 && $worst < 0.005 * $peak}
 } -cleanup {
+    unset ::env(SIGNOFF_DIR)
     removeDirectory sv_model
 } -result 1
 
@@ -215,6 +216,7 @@ test sv-model-bad-params {a parameter file without a driver chain stops the mode
 } -body {
     ::numir::model::icarus $params +bits=0111 +vcon=1.1 +out=[file join $dir bad.txt]
 } -cleanup {
+    unset ::env(SIGNOFF_DIR)
     removeDirectory sv_bad
 } -returnCodes error -match glob -result {*Icarus run failed*}
 

@@ -154,3 +154,43 @@ schematic (ngspice 45, the kit's models) unless said otherwise; the block notes 
    Cause: what is left at each falling CLK edge depends on DQ's level (the NAND3's DQ device is 88 um), so the zero
    bit of 0111 is not a perfect background for a one, and a 100 mVpp pulse leaves it over 0.5% of its peak. Not a
    measurement fault: the pulse is too small. See the amplitude rows in signoff/pending.
+
+## The real-number model (model/numir_tx.sv, bench/model.tcl)
+
+1. **The model peaked 41% high at tt** (6.88 GHz against the transistors' 4.87 GHz). Cause: the AC source at IMP
+   was referenced to the board's ground, so the chip's ground bounce through the package made SH/IMP rise up to
+   50 GHz. Fix: the source and SH are taken against the chip's VSS, as the impulse is; ANT stays on the board's
+   ground, as the port is.
+2. **The driver's fit missed by 5.6 dB rms.** Cause: below 1 GHz SH is 60 dB under IMP and ANT/SH reads the
+   supply's coupling, not the driver. Fix: the driver is fitted over 1-30 GHz with four zeros and five poles
+   (0.33 dB rms at tt, 1.6% peak error).
+3. **A 10 us record took 2 minutes in Icarus with four sections**, every section stepped at every picosecond. Fix:
+   the chain is linear, so its response to one impulse is computed once per V_CON level at start and the pulses
+   are added (7 s for the 1,024-pulse record).
+4. **The record testbench read ANT one step late**, in the same time step as the model wrote it. Fix: ANT is read
+   half a step after the model's update (test sv-model-first-order holds the output to 0.5% of a first-order
+   low-pass of the impulse).
+5. **tcllib's least-squares SVD fails on a single column.** Fix: a one-column fit is solved directly.
+6. **The model misses the transistors' peak by 19% at fast_cold** (6.27 against 5.26 GHz), while tt, slow_hot and
+   slow_cold agree within 1.6%. The fitted transfers are good (0.04 dB rms shaper, 0.72 dB rms driver), so the
+   model is the small-signal chain. With the package removed from the transistor record (one run by hand at
+   fast_cold), the transistors peak at 5.98 GHz, 4.6% under the model. Cause: the first amplifiers swing far
+   from their operating point (G1 584-1033 mV, D1 345-1020 mV) and the drains sit near VDD at fast_cold, and the
+   supply current that this large signal draws returns through the bond wires into ANT. A linear model cannot
+   carry it. Not mended (signoff/pending).
+
+## The logic and its flow (tb/, flow/)
+
+1. **Icarus 13 rejects `fork automatic` with a declared variable in `join_none`.** Fix: one `initial` for each
+   generated instance.
+2. **The kit's cell models give 68 "ifnone with an edge-sensitive path" messages in Icarus.** They stop nothing;
+   with -gspecify Icarus turns the delayed signals of $setuphold and $recrem into copies of the originals, and the
+   gate-level reset test runs.
+3. **An asynchronous reset from a signal that starts at 0 never fires in simulation**, so the flops stayed X.
+   Fix: the testbenches start RST_N at X and drive it to 0 after time 0, as at power-up.
+4. **The testbench printed a sentinel as the smallest peak** when a V_CON level had no pulse. Fix: the smallest
+   peak is taken over the slots that expect a pulse.
+5. **The stock grid failed with PDN-0185 at 30% utilisation**: a 47 um core is narrower than the platform's
+   TopMetal1 stripe pitch (75.6 um with a 13.6 um offset). Fix: 20% utilisation, a 57.4 um core.
+6. **The synchroniser's false path matched a third cell**, the tie cell that synthesis named after rst_sync[0].
+   Fix: the SDC names the pins rst_sync*/RESET_B.
