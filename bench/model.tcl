@@ -2,11 +2,7 @@
 # model.tcl   bench model: fit the real-number model, compare its peak
 # ----------------------------------------------------------------------------------------------------------
 #
-# The bench trims for itself (bench tx's search), then simulates the blocks at that corner: the impulse at IMP in one
-# transistor record of the burst 0111 at V_CON high, and the small-signal chain IMP -> SH -> ANT at both V_CON levels
-# (bias, shaper and driver with their wire loads, decoupling and package, ANT into 50 ohm parallel 200 fF). The
-# model's parameters are fitted from those runs and written to numir_tx.params; model/numir_tx.sv then runs in Icarus
-# on the same burst and on a 1,024-pulse PRBS10 record.
+# The model is fitted at the corner it is compared at, from a trim of its own (benches share no results).
 
 namespace eval ::numir::model {
     variable here [file dirname [file normalize [info script]]]
@@ -38,17 +34,10 @@ proc ::numir::model::run_log {cmd log} {
 # ---- Small-signal chain ------------------------------------------------------------------------------------
 
 proc ::numir::model::ac_deck {} {
-    variable root
     set dir [env SIGNOFF_DIR]
     set deck [file join $dir model_ac.sp]
     set f [open $deck w]
-    puts $f "* NUMIR model bench: IMP -> SH -> ANT small-signal chain at both V_CON levels"
-    puts $f ".include [env SIGNOFF_HEADER]"
-    puts $f ".include [env SIGNOFF_NETLIST]"
-    puts $f ".include $root/cells/numir_tx.spice"
-    puts $f ".include $root/bench/package.spice"
-    puts $f "Vdd vdd_board 0 [env SIGNOFF_VDD]"
-    puts $f "Xpkg vdd_board 0 vdd vss numir_package"
+    ::numir::tx::deck_head $f "* NUMIR model bench: IMP -> SH -> ANT small-signal chain at both V_CON levels"
     puts $f "Xdecap vdd vss numir_decap"
     puts $f "Vvcon vcon 0 $::numir::tx::vcon_high"
     # IMP through 40 ohm, the impulse generator's idle output resistance, on the chip's VSS as the impulse is;

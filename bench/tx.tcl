@@ -75,11 +75,23 @@ proc ::numir::tx::dq_pwl {bits vdd} {
     return [bits_pwl $bits $vdd [expr {0.5 * $t_bit}]]
 }
 
+# A deck's title, the models, leaves and levels above, and the supply through the package (chip rails vdd, vss)
+proc ::numir::tx::deck_head {f title} {
+    variable root
+    puts $f $title
+    puts $f ".include [env SIGNOFF_HEADER]"
+    puts $f ".include [env SIGNOFF_NETLIST]"
+    puts $f ".include $root/cells/numir_tx.spice"
+    puts $f ".include $root/bench/package.spice"
+    puts $f "Vdd vdd_board 0 [env SIGNOFF_VDD]"
+    puts $f "Xpkg vdd_board 0 vdd vss numir_package"
+}
+
 # The deck of one transient: bits at V_CON = vcon with trim code vn. A record carries the logic; a trim trial
 # (logic 0) drives DQ through 50 ohm in its place. The chip is powered through the package model. It writes
 # TAG.ant.txt, TAG.imp.txt and TAG.nodes.txt and prints the mean supply current over the first five bits.
 proc ::numir::tx::deck {tag bits vcon vn {logic 1}} {
-    variable t_first; variable t_bit; variable tstep_max; variable root
+    variable t_first; variable t_bit; variable tstep_max
     set dir [env SIGNOFF_DIR]
     set vdd [env SIGNOFF_VDD]
     set nb [string length $bits]
@@ -88,13 +100,7 @@ proc ::numir::tx::deck {tag bits vcon vn {logic 1}} {
     set i_to [expr {$t_first + 5 * $t_bit - 0.5e-9}]
     set deck [file join $dir $tag.sp]
     set f [open $deck w]
-    puts $f "* NUMIR tx bench: $tag, bits $bits, VCON $vcon V, VN $vn V"
-    puts $f ".include [env SIGNOFF_HEADER]"
-    puts $f ".include [env SIGNOFF_NETLIST]"
-    puts $f ".include $root/cells/numir_tx.spice"
-    puts $f ".include $root/bench/package.spice"
-    puts $f "Vdd vdd_board 0 $vdd"
-    puts $f "Xpkg vdd_board 0 vdd vss numir_package"
+    deck_head $f "* NUMIR tx bench: $tag, bits $bits, VCON $vcon V, VN $vn V"
     puts $f "Vclk clk_s 0 pulse(0 $vdd 1n 80p 80p 2.42n 5n)"
     puts $f "Rclk clk_s clk 50"
     puts $f "Vvcon vcon 0 $vcon"

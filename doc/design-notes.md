@@ -173,7 +173,8 @@ schematic (ngspice 45, the kit's models) unless said otherwise; the block notes 
 5. **tcllib's least-squares SVD fails on a single column.** Fix: a one-column fit is solved directly.
 6. **The model misses the transistors' peak by 19% at fast_cold** (6.27 against 5.26 GHz), while tt, slow_hot and
    slow_cold agree within 1.6%. The fitted transfers are good (0.04 dB rms shaper, 0.72 dB rms driver), so the
-   model is the small-signal chain. With the package removed from the transistor record (one run by hand at
+   model is the small-signal chain, and a driver fitted with six zeros and seven poles (0.29 dB rms, refitted on
+   the same AC run) still gives 17.0%. With the package removed from the transistor record (one run by hand at
    fast_cold), the transistors peak at 5.98 GHz, 4.6% under the model. Cause: the first amplifiers swing far
    from their operating point (G1 584-1033 mV, D1 345-1020 mV) and the drains sit near VDD at fast_cold, and the
    supply current that this large signal draws returns through the bond wires into ANT. A linear model cannot
