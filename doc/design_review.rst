@@ -243,7 +243,7 @@ loop gain stays under 1, so its current is set by the replica alone.
 4. Run times
 ============
 
-The run times below were measured in one run of ``.ci/run`` on a clean clone of commit 2b975fd, on 8 cores,
+The run times below were measured in one run of ``.ci/run`` on a clean clone of commit 705c053, on 8 cores,
 with the whole ``signoff run`` of both configurations.
 
 .. list-table::
@@ -251,16 +251,20 @@ with the whole ``signoff run`` of both configurations.
 
    * - What
      - Wall time
-   * - bench tx inside the run, tt and its ten mismatch samples, slow_hot, the fast corners
-     - 8.7-9 minutes each (the trial runs carry no logic)
+   * - bench tx inside the run, tt and its ten mismatch samples, slow_hot, fast_cold
+     - 9.2-10.3 minutes each (the trial runs carry no logic)
    * - bench tx inside the run, slow_cold
-     - 17 minutes
+     - 20.1 minutes
+   * - bench model inside the run, each corner
+     - 2.3-2.4 minutes (it starts as the tx runs end)
+   * - bench logic, bench flow
+     - 22 seconds, 1 minute
    * - ``signoff run signoff/numir.toml``, spec group
-     - 19.8 minutes
+     - 23.4 minutes
    * - ``signoff run signoff/shaper.toml`` (DRC, LVS, extraction, one row at five corners, the layout fault)
      - about 1.5 minutes
    * - the whole ``.ci/run``
-     - 23.8 minutes
+     - 28.1 minutes
 
-The plan's 6 minutes for one long bench inside a whole run is missed (signoff/pending: tx_runtime); the whole
-run stays under 30 minutes.
+The plan's 6 minutes for one long bench inside a whole run is missed (signoff/pending: tx_runtime). The whole
+run stays under 30 minutes, and the measurement tests now run beside the sign-off (``make -j2 test``).
