@@ -17,7 +17,9 @@ command -v openroad >/dev/null || fail "openroad is not installed"
 command -v yosys >/dev/null || fail "yosys is not installed"
 [ -f "$FLOW_HOME/Makefile" ] || fail "no ORFS Makefile in $FLOW_HOME"
 
-# Flow, from a clean work folder
+# Flow, from a clean work folder. A parent make's -j reaches ORFS through MAKEFLAGS and races its SDC steps
+# (no rule to make 2_1_floorplan.sdc), so the flow gets a make of its own.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 rm -rf "$work"
 mkdir -p "$work"
 cd "$work"

@@ -195,3 +195,6 @@ schematic (ngspice 45, the kit's models) unless said otherwise; the block notes 
    TopMetal1 stripe pitch (75.6 um with a 13.6 um offset). Fix: 20% utilisation, a 57.4 um core.
 6. **The synchroniser's false path matched a third cell**, the tie cell that synthesis named after rst_sync[0].
    Fix: the SDC names the pins rst_sync*/RESET_B.
+7. **The flow stopped with "No rule to make target 2_1_floorplan.sdc"** when CI ran `make -j2 test`. Cause: the
+   parent make's -j reached ORFS through MAKEFLAGS, and its SDC steps race in parallel. Fix: flow/run.sh clears
+   MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the flow.
