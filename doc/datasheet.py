@@ -110,15 +110,19 @@ def trim_levels():
     return {k: float(v) for k, v in levels.items()}
 
 
+GENERATED = {"doc/datasheet.md", "doc/numir_pulse_tt.png", "doc/numir_psd_corners.png"}
+
+
 def commit():
     try:
         head = subprocess.run(["git", "-C", ROOT, "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                               check=True).stdout.strip()
-        dirty = subprocess.run(["git", "-C", ROOT, "status", "--porcelain", "--untracked-files=no"],
-                               capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "-C", ROOT, "diff", "--name-only", "HEAD"], capture_output=True, text=True,
+                                 check=True).stdout.split()
     except (OSError, subprocess.CalledProcessError):
         return "an unknown commit"
-    return f"commit {head}" + (" with local changes" if dirty else "")
+    changed = [c for c in changed if c not in GENERATED]
+    return f"commit {head}" + (f", with local changes to {', '.join(changed)}" if changed else "")
 
 
 # ---- Formatting ----

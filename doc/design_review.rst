@@ -243,8 +243,8 @@ loop gain stays under 1, so its current is set by the replica alone.
 4. Run times
 ============
 
-The run times below were measured in one run of ``.ci/run`` on a clean clone of commit 705c053, on 8 cores,
-with the whole ``signoff run`` of both configurations.
+The run times below were measured in one run of ``.ci/run`` on a clean clone of commit 36ad664, on 8 cores,
+with the whole ``signoff run`` of both configurations and the measurement tests beside it (``make -j2 test``).
 
 .. list-table::
    :header-rows: 1
@@ -252,19 +252,19 @@ with the whole ``signoff run`` of both configurations.
    * - What
      - Wall time
    * - bench tx inside the run, tt and its ten mismatch samples, slow_hot, fast_cold
-     - 9.2-10.3 minutes each (the trial runs carry no logic)
+     - 7.5-10.5 minutes each (the trial runs carry no logic)
    * - bench tx inside the run, slow_cold
-     - 20.1 minutes
+     - 18.5 minutes
    * - bench model inside the run, each corner
-     - 2.3-2.4 minutes (it starts as the tx runs end)
+     - 2.1-2.3 minutes (it starts as the tx runs end)
    * - bench logic, bench flow
-     - 22 seconds, 1 minute
+     - 15 seconds, 1 minute
    * - ``signoff run signoff/numir.toml``, spec group
-     - 23.4 minutes
+     - 21.7 minutes
    * - ``signoff run signoff/shaper.toml`` (DRC, LVS, extraction, one row at five corners, the layout fault)
-     - about 1.5 minutes
+     - about 1.3 minutes
    * - the whole ``.ci/run``
-     - 28.1 minutes
+     - 23.6 minutes
 
-The plan's 6 minutes for one long bench inside a whole run is missed (signoff/pending: tx_runtime). The whole
-run stays under 30 minutes, and the measurement tests now run beside the sign-off (``make -j2 test``).
+The plan's 6 minutes for one long bench inside a whole run is missed (signoff/pending: tx_runtime); the whole
+run stays under 30 minutes.

@@ -29,7 +29,7 @@ block, the area, the model and the pad's requirements. The block notes are in `d
 
 ## 1. Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 705c053 (`signoff run
+The figures below come from one run of `.ci/run` on a clean clone of commit 36ad664 (`signoff run
 signoff/numir.toml`), with the drawn shaper extracted (capacitance only) and every other leaf on schematic with
 its wire-load estimates. The datasheet gives every row at every corner. The V_CON-high pulse is judged unless a row says otherwise. At fast_hot bench tx refused
 its trim slot, so that corner has no tx figure. The mismatch column is the spread of ten fixed-seed samples at tt.
