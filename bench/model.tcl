@@ -19,7 +19,7 @@ namespace eval ::numir::model {
     variable shaper_order {9 10}  ;# numerator and denominator degree of IMP -> SH
     variable driver_order {4 5}   ;# SH -> ANT
     variable clk_mid    0.04e-9   ;# 50% point of an 80 ps CLK edge after its start
-    variable prbs_bits  2046      ;# two PRBS10 periods: 1,024 ones
+    variable prbs_pulses 1024     ;# the PRBS10 record for the line power
     variable line_bw    1e6
 }
 
@@ -103,27 +103,9 @@ proc ::numir::model::read_ac {path} {
 # ramps. A ramp pair longer than the FWHM leaves a triangle of the same FWHM.
 proc ::numir::model::impulse {wave j} {
     set te [expr {$::numir::tx::t_first + $j * $::numir::tx::t_bit}]
-    lassign $wave ts vs
-    set base ""; set pk -Inf; set tp 0
-    foreach t $ts v $vs {
-        if {$t < $te - 0.3e-9} { set base $v; continue }
-        if {$t > $te + 1.5e-9} break
-        if {$v > $pk} { set pk $v; set tp $t }
-    }
-    if {$base eq ""} { error "model: no level before bit $j's edge at IMP" }
-    set amp [expr {$pk - $base}]
+    set c [::numir::tx::impulse_crossings $wave $j {0.1 0.5 0.9}]
     foreach level {0.1 0.5 0.9} {
-        set x [expr {$base + $level * $amp}]
-        set up ""; set down ""; set pt ""; set pv ""
-        foreach t $ts v $vs {
-            if {$t < $te - 0.3e-9} { set pt $t; set pv $v; continue }
-            if {$t > $te + 1.5e-9} break
-            if {$up eq "" && $pv < $x && $v >= $x && $t <= $tp} { set up [expr {$pt + ($x - $pv) * ($t - $pt) / ($v - $pv)}] }
-            if {$up ne "" && $down eq "" && $t > $tp && $pv >= $x && $v < $x} {
-                set down [expr {$pt + ($pv - $x) * ($t - $pt) / ($pv - $v)}]
-            }
-            set pt $t; set pv $v
-        }
+        lassign [dict get $c crossings $level] up down
         if {$up eq "" || $down eq ""} { error "model: the impulse of bit $j does not cross [expr {100 * $level}]%" }
         set cross($level) [list $up $down]
     }
@@ -137,7 +119,7 @@ proc ::numir::model::impulse {wave j} {
     }
     set top [expr {$fwhm - ($rise + $fall) / 2}]
     set delay [expr {$t50r - $rise / 2 - $te - $::numir::model::clk_mid}]
-    return [dict create amp $amp delay $delay rise $rise top $top fall $fall fwhm $fwhm]
+    return [dict create amp [dict get $c amp] delay $delay rise $rise top $top fall $fall fwhm $fwhm]
 }
 
 # ---- Parameters -------------------------------------------------------------------------------------------
@@ -282,7 +264,7 @@ proc ::numir::model::line_power {slot fired} {
 # ---- The bench --------------------------------------------------------------------------------------------
 
 proc ::numir::model::run {} {
-    variable shaper_order; variable driver_order; variable prbs_bits
+    variable shaper_order; variable driver_order; variable prbs_pulses
     set t0 [clock milliseconds]
     set dir [env SIGNOFF_DIR]
     set corner [env SIGNOFF_CORNER]
@@ -326,12 +308,12 @@ proc ::numir::model::run {} {
     # the model on the same burst, and the PRBS record
     icarus $params +bits=0111 +vcon=$::numir::tx::vcon_high +out=[file join $dir model_high.txt]
     icarus $params +bits=0111 +vcon=$::numir::tx::vcon_low +out=[file join $dir model_low.txt]
-    icarus $params +prbs=1024 +out=[file join $dir model_prbs.txt]
+    icarus $params +prbs=$prbs_pulses +out=[file join $dir model_prbs.txt]
     set mh [::numir::tx::judge [::numir::meas::read_wave [file join $dir model_high.txt]] 3]
     set ml [::numir::tx::judge [::numir::meas::read_wave [file join $dir model_low.txt]] 3]
     set f [open [file join $dir model_prbs.txt] r]; set fired [regexp -all -inline {\S+} [read $f]]; close $f
     foreach b $fired { if {$b ni {0 1}} { error "model: the PRBS record holds '$b'" } }
-    if {[llength [lsearch -all $fired 1]] != 1024} { error "model: the PRBS record does not hold 1,024 pulses" }
+    if {[llength [lsearch -all $fired 1]] != $prbs_pulses} { error "model: the PRBS record does not hold $prbs_pulses pulses" }
     set slot [::numir::meas::slot [::numir::meas::read_wave [file join $dir model_high.txt]] \
                   [expr {$::numir::tx::t_first + 3 * $::numir::tx::t_bit - 0.5e-9}] \
                   [expr {$::numir::tx::t_first + 3 * $::numir::tx::t_bit + 2.5e-9}]]

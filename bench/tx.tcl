@@ -221,8 +221,10 @@ proc ::numir::tx::bit_errors {wave bits} {
     return $errs
 }
 
-# FWHM of the impulse fired by bit j at IMP (above its pre-edge level), in s.
-proc ::numir::tx::fwhm {wave j} {
+# The impulse fired by bit j at IMP, seen from 0.3 ns before its firing edge to 1.5 ns after: a dict with base (the
+# level before), amp (peak above base) and, for each fraction in levels, the times {up down} at which it crosses
+# base + fraction x amp before and after its peak ("" where it does not).
+proc ::numir::tx::impulse_crossings {wave j levels} {
     variable t_first; variable t_bit
     lassign $wave ts vs
     set te [expr {$t_first + $j * $t_bit}]
@@ -233,19 +235,30 @@ proc ::numir::tx::fwhm {wave j} {
         if {$v > $pk} { set pk $v; set tp $t }
     }
     if {$base eq ""} { error "tx: no level before bit $j's edge at IMP" }
-    set half [expr {($base + $pk) / 2}]
-    set t1 ""; set t2 ""; set pt ""; set pv ""
-    foreach t $ts v $vs {
-        if {$t < $te - 0.3e-9} { set pt $t; set pv $v; continue }
-        if {$t > $te + 1.5e-9} break
-        if {$t1 eq "" && $pv ne "" && $pv < $half && $v >= $half && $t <= $tp} {
-            set t1 [expr {$pt + ($half - $pv) * ($t - $pt) / ($v - $pv)}]
+    set amp [expr {$pk - $base}]
+    set out [dict create base $base amp $amp]
+    foreach level $levels {
+        set x [expr {$base + $level * $amp}]
+        set up ""; set down ""; set pt ""; set pv ""
+        foreach t $ts v $vs {
+            if {$t < $te - 0.3e-9} { set pt $t; set pv $v; continue }
+            if {$t > $te + 1.5e-9} break
+            if {$up eq "" && $pv ne "" && $pv < $x && $v >= $x && $t <= $tp} {
+                set up [expr {$pt + ($x - $pv) * ($t - $pt) / ($v - $pv)}]
+            }
+            if {$up ne "" && $down eq "" && $t > $tp && $pv >= $x && $v < $x} {
+                set down [expr {$pt + ($pv - $x) * ($t - $pt) / ($pv - $v)}]
+            }
+            set pt $t; set pv $v
         }
-        if {$t1 ne "" && $t2 eq "" && $t > $tp && $pv >= $half && $v < $half} {
-            set t2 [expr {$pt + ($pv - $half) * ($t - $pt) / ($pv - $v)}]
-        }
-        set pt $t; set pv $v
+        dict set out crossings $level [list $up $down]
     }
+    return $out
+}
+
+# FWHM of the impulse fired by bit j at IMP (above its pre-edge level), in s.
+proc ::numir::tx::fwhm {wave j} {
+    lassign [dict get [impulse_crossings $wave $j 0.5] crossings 0.5] t1 t2
     if {$t1 eq "" || $t2 eq ""} { error "tx: no impulse at IMP for bit $j" }
     return [expr {$t2 - $t1}]
 }
