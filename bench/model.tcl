@@ -51,10 +51,7 @@ proc ::numir::model::ac_deck {} {
     puts $f "Xbias vdd_bias vss nbias pbias numir_bias"
     puts $f "Xshaper imp vcon sh vdd_shaper vss nbias pbias numir_shaper"
     puts $f "Xdriver sh ant vdd_driver vss nbias pbias numir_driver"
-    puts $f "Xw_imp imp vss cparasitic c=5f"
-    puts $f "Xw_sh sh vss cparasitic c=5f"
-    puts $f "Xw_nbias nbias vss cparasitic c=30f"
-    puts $f "Xw_pbias pbias vss cparasitic c=30f"
+    foreach line [wire_loads] { puts $f $line }
     puts $f "Rant ant 0 50"
     puts $f "Cpad ant 0 200f"
     puts $f ".control"
@@ -74,6 +71,24 @@ proc ::numir::model::ac_deck {} {
     puts $f ".end"
     close $f
     return $deck
+}
+
+# The wire loads of numir_analog (cells/numir_tx.spice), as lines of this deck's top level
+proc ::numir::model::wire_loads {} {
+    variable root
+    set f [open [file join $root cells numir_tx.spice] r]; set text [read $f]; close $f
+    set start [string first "\n.subckt numir_analog " $text]
+    set end [string first "\n.ends" $text [expr {$start + 1}]]
+    if {$start < 0 || $end < 0} { error "model: no numir_analog in cells/numir_tx.spice" }
+    set body [string range $text $start $end]
+    set out {}
+    foreach line [split $body \n] {
+        if {[regexp {^\s*(x\S+)\s+(\S+)\s+(\S+)\s+cparasitic\s+(.*)$} $line -> name a b value]} {
+            lappend out "$name [string tolower $a] [string tolower $b] cparasitic $value"
+        }
+    }
+    if {[llength $out] == 0} { error "model: numir_analog has no wire loads" }
+    return $out
 }
 
 # {fs h_sh h_dr}: complex transfers {re im} of SH/IMP and ANT/SH over the fitted band
