@@ -288,6 +288,40 @@ proc ::numir::tx::swings {tag j} {
     return $out
 }
 
+# The 2-4 GHz slope of each swing node's spectrum over the judged pulse's slot, in dB per octave:
+# each node less the line through its end windows, as the slot's own baseline. A drain pole or a divider in the
+# band shows as a slope lost between a gate and the next drain.
+proc ::numir::tx::node_slopes {tag pulse} {
+    variable swing_nodes
+    set file [file join [env SIGNOFF_DIR] $tag.nodes.txt]
+    set dt $::numir::meas::step_s
+    set t0 [expr {1e-9 * [dict get $pulse centroid_ns] - $::numir::meas::slot_s / 2}]
+    set n [expr {int(round($::numir::meas::slot_s / $dt)) + 1}]
+    set ne [expr {int(round($::numir::meas::edge_s / $dt))}]
+    set out {}
+    set col 1
+    foreach {name net} $swing_nodes {
+        lassign [::numir::meas::read_wave $file $col] ts vs
+        set x [::numir::meas::resample $ts $vs $t0 $dt $n]
+        set b1 0.0; set b2 0.0
+        foreach v [lrange $x 0 [expr {$ne - 1}]] { set b1 [expr {$b1 + $v / $ne}] }
+        foreach v [lrange $x end-[expr {$ne - 1}] end] { set b2 [expr {$b2 + $v / $ne}] }
+        set ka [expr {($ne - 1) / 2.0}]; set kb [expr {$n - 1 - $ka}]
+        set y {}
+        set k 0
+        foreach v $x {
+            lappend y [expr {$v - $b1 - ($b2 - $b1) * ($k - $ka) / ($kb - $ka)}]
+            incr k
+        }
+        set m2 [::numir::meas::dft_mag2 $y $dt 2e9]
+        set m4 [::numir::meas::dft_mag2 $y $dt 4e9]
+        if {$m2 <= 0.0 || $m4 <= 0.0} { error "tx: no 2 or 4 GHz content at $net in $tag" }
+        dict set out $name [expr {10.0 * log10($m4 / $m2)}]
+        incr col
+    }
+    return $out
+}
+
 # Trim trials: the burst 0111 at V_CON high for each code in vns, side by side; returns {peak_hz fwhm_s} for each.
 # A peak above 1/W (a second spectral lobe) is refused.
 proc ::numir::tx::trials {first vns} {
@@ -424,6 +458,9 @@ proc ::numir::tx::run {} {
             dict set out min_${name}_v$sfx $lo
             dict set out max_${name}_v$sfx $hi
         }
+    }
+    foreach {tag m sfx} [list rec_high $mh "" rec_low $ml _low] {
+        dict for {name v} [node_slopes $tag $m] { dict set out slope_${name}_db_oct$sfx $v }
     }
     dict set out tx_seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
     dict for {k v} $out { puts [format "%s = %.6g" $k $v] }
