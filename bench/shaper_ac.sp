@@ -1,97 +1,129 @@
-NUMIR shaper small-signal bench: IMP->SH and each stage at V_CON high, loaded by the driver
+NUMIR chain budget bench: IMP to ANT small-signal, the analog chain as bench tx loads it, both V_CON levels
 * ---------------------------------------------------------------------------------------------
-* shaper_ac.sp   stage corners, drain poles and gain-bandwidth
+* shaper_ac.sp   chain budget: section corners and dividers, amplifier gains and poles
 * ---------------------------------------------------------------------------------------------
 
 .param vcon_high = 1.1
+.param vcon_low  = 0.2
 
-Vsup vdd 0 {vdd}
-Vcon vcon 0 {vcon_high}
+.include $ROOT/bench/package.spice
+.include $ROOT/cells/numir_tx.spice
 
-* IMP driven through 40 ohm, the idle output resistance of numir_impgen (its 44 um NMOS on)
-Vin src 0 dc 0 ac 1
-Rin src imp 40
+* one whole analog chain a level, each on its own package, CLK and DQ low (impgen idle)
+Vdd_high vdd_high 0 {vdd}
+Xpkg_high vdd_high 0 vddc_high vssc_high numir_package
+Xahigh vddc_high vssc_high 0 0 vcon_high vn_high vp_high ant_high numir_analog
+Vcon_high vcon_high 0 {vcon_high}
+VN_high vn_high 0 {vdd}
+VP_high vp_high 0 0
+RL_high ant_high 0 50
+CL_high ant_high 0 200f
 
-XB vdd 0 nb pb numir_bias
-XDUT imp vcon sh vdd 0 nb pb numir_shaper
-XDRV sh ant vdd 0 nb pb numir_driver
-RL ant 0 50
-CL ant 0 200f
+Vdd_low vdd_low 0 {vdd}
+Xpkg_low vdd_low 0 vddc_low vssc_low numir_package
+Xalow vddc_low vssc_low 0 0 vcon_low vn_low vp_low ant_low numir_analog
+Vcon_low vcon_low 0 {vcon_low}
+VN_low vn_low 0 {vdd}
+VP_low vp_low 0 0
+RL_low ant_low 0 50
+CL_low ant_low 0 200f
+
+* AC current into IMP against the chip's VSS: the impgen's idle output is the source resistance
+Iimp_high vssc_high xahigh.imp dc 0 ac 1m
+Iimp_low vssc_low xalow.imp dc 0 ac 1m
 
 .control
 set num_threads=1
-save v(imp) v(sh) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4)
 ac dec 200 1e8 1e11
-
-* IMP to SH
-let hsh = v(sh)/v(imp)
-let msh = db(hsh)
-meas ac sh_gain_2g_db find msh at=2e9
-meas ac sh_gain_4g_db find msh at=4e9
-meas ac sh_gain_6g_db find msh at=6.3e9
-meas ac sh_gain_8g_db find msh at=8e9
 let fr = real(frequency)
 let nf = length(fr)
-let ip = 0
-let k = 0
-while k < nf
-  if msh[k] > msh[ip]
-    let ip = k
-  end
-  let k = k + 1
-end
-let shaper_ac_peak_ghz = fr[ip]/1e9
-let shaper_ac_peak_db = msh[ip]
-echo "shaper_ac_peak_ghz = $&shaper_ac_peak_ghz"
-echo "shaper_ac_peak_db = $&shaper_ac_peak_db"
 
-* section k: phase lead of v(G_k)/v(input node) falls to 45 degrees at its corner
-let hs1 = v(xdut.g1)/v(imp)
-let hs2 = v(xdut.g2)/v(xdut.d1)
-let hs3 = v(xdut.g3)/v(xdut.d2)
-let hs4 = v(xdut.g4)/v(xdut.d3)
-let hs5 = v(sh)/v(xdut.d4)
-* stage k: gate to drain, magnitude and its -3 dB point from 0.5 GHz
-let ha1 = mag(v(xdut.d1)/v(xdut.g1))
-let ha2 = mag(v(xdut.d2)/v(xdut.g2))
-let ha3 = mag(v(xdut.d3)/v(xdut.g3))
-let ha4 = mag(v(xdut.d4)/v(xdut.g4))
-* the highest 45 degree crossing, searched down from 40 GHz (index 520); none found prints 0
-foreach k 1 2 3 4 5
-  let ph = 180/pi*cph(hs$k)
-  let ph = ph - 360*floor((ph[240] + 90)/360)
-  let fc = 0
-  let j = 520
-  while j > 0
-    if ph[j-1] >= 45 & ph[j] < 45
-      let fc = fr[j-1] + (fr[j] - fr[j-1])*(ph[j-1] - 45)/(ph[j-1] - ph[j])
-      break
-    end
-    let j = j - 1
-  end
-  let cghz = fc/1e9
-  echo "shaper_corner_{$k}_ghz = $&cghz"
-end
+foreach sfx high low
+  let vss = v(vssc_$sfx)
+  let n0 = v(xa{$sfx}.imp) - vss
+  let n1 = v(xa{$sfx}.xshaper.d1) - vss
+  let n2 = v(xa{$sfx}.xshaper.d2) - vss
+  let n3 = v(xa{$sfx}.xshaper.d3) - vss
+  let n4 = v(xa{$sfx}.xshaper.d4) - vss
+  let n5 = v(xa{$sfx}.sh) - vss
+  let g1 = v(xa{$sfx}.xshaper.g1) - vss
+  let g2 = v(xa{$sfx}.xshaper.g2) - vss
+  let g3 = v(xa{$sfx}.xshaper.g3) - vss
+  let g4 = v(xa{$sfx}.xshaper.g4) - vss
+  let g5 = n5
+  let g6 = v(xa{$sfx}.xdriver.g1) - vss
 
-* reference gain at 1.58 GHz, index 240 of the grid (200 points a decade from 0.1 GHz), above the bias-line coupling
-foreach k 1 2 3 4
-  let hk = ha$k
-  let a0 = hk[240]
-  let a3 = a0/sqrt(2)
-  let fp = 0
-  let j = 241
-  while j < nf
-    if hk[j] < a3
-      let fp = fr[j-1] + (fr[j] - fr[j-1])*(hk[j-1] - a3)/(hk[j-1] - hk[j])
-      break
+* section k, G_k over its driving node: corner where the phase lead falls through 45 deg, searched down
+* from 40 GHz; divider |Cs/(Cs+Cin)| read as the magnitude at 30 GHz, well above every corner
+  let hs1 = g1/n0
+  let hs2 = g2/n1
+  let hs3 = g3/n2
+  let hs4 = g4/n3
+  let hs5 = g5/n4
+  let hs6 = g6/n5
+  foreach k 1 2 3 4 5 6
+    let hs = hs$k
+    let ph = 180/pi*cph(hs)
+    let ph = ph - 360*floor((ph[240] + 90)/360)
+    let fc = 0
+    let j = 520
+    while j > 0
+      if ph[j-1] >= 45 & ph[j] < 45
+        let fc = fr[j-1] + (fr[j] - fr[j-1])*(ph[j-1] - 45)/(ph[j-1] - ph[j])
+        break
+      end
+      let j = j - 1
     end
-    let j = j + 1
+    let cghz = fc/1e9
+    let mh = mag(hs)
+    let dv = mh[495]
+    echo "sec{$k}_corner_ghz_$sfx = $&cghz"
+    echo "sec{$k}_divider_$sfx = $&dv"
   end
-  let pghz = fp/1e9
-  let gbw = a0*fp/1e9
-  echo "shaper_gain_{$k} = $&a0"
-  echo "shaper_pole_{$k}_ghz = $&pghz"
-  echo "shaper_gbw_{$k}_ghz = $&gbw"
+
+* amplifier k, D_k over G_k: gain at 6.5 GHz, -3 dB from its value at 1.58 GHz (index 240)
+  foreach k 1 2 3 4
+    let ha = mag(n$k / g$k)
+    let a0 = ha[240]
+    let a3 = a0/sqrt(2)
+    let fp = 0
+    let j = 241
+    while j < nf
+      if ha[j] < a3
+        let fp = fr[j-1] + (fr[j] - fr[j-1])*(ha[j-1] - a3)/(ha[j-1] - ha[j])
+        break
+      end
+      let j = j + 1
+    end
+    let pghz = fp/1e9
+    let a65 = ha[362] + (ha[363] - ha[362])*(log10(6.5e9) - log10(fr[362]))/(log10(fr[363]) - log10(fr[362]))
+    echo "amp{$k}_gain_$sfx = $&a65"
+    echo "amp{$k}_pole_ghz_$sfx = $&pghz"
+  end
+
+* driver, ANT on the board's ground over SH on the chip's VSS
+  let gd = db(v(ant_$sfx)/n5)
+  meas ac gd2 find gd at=2e9
+  meas ac gd65 find gd at=6.5e9
+  meas ac gd10 find gd at=10e9
+  echo "driver_gain_2g_db_$sfx = $&gd2"
+  echo "driver_gain_6g5_db_$sfx = $&gd65"
+  echo "driver_gain_10g_db_$sfx = $&gd10"
+
+* whole chain, IMP to ANT
+  let gc = db(v(ant_$sfx)/n0)
+  let ip = 0
+  let k = 0
+  while k < nf
+    if gc[k] > gc[ip]
+      let ip = k
+    end
+    let k = k + 1
+  end
+  let pk = fr[ip]/1e9
+  let pkdb = gc[ip]
+  echo "chain_peak_ghz_$sfx = $&pk"
+  echo "chain_peak_db_$sfx = $&pkdb"
 end
 .endc
 .end

@@ -198,3 +198,63 @@ schematic (ngspice 45, the kit's models) unless said otherwise; the block notes 
 7. **The flow stopped with "No rule to make target 2_1_floorplan.sdc"** when CI ran `make -j2 test`. Cause: the
    parent make's -j reached ORFS through MAKEFLAGS, and its SDC steps race in parallel. Fix: flow/run.sh clears
    MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the flow.
+
+## Third cut: chain budget
+
+Bench shaper_ac runs the analog chain (numir_analog of cells/numir_tx.spice, with its wire loads, the package model
+and the decoupling) at DC as bench tx powers it, with CLK and DQ low. An AC current into IMP against the chip's VSS
+makes the idle numir_impgen the source resistance, and ANT drives 50 ohm parallel 200 fF on the board's ground. A
+section corner is the highest frequency under 40 GHz where the phase lead of v(G_k) over its driving node falls
+through 45 deg (section 6 is SH to the driver's g1). A divider is the magnitude of that ratio at 30 GHz. An
+amplifier's pole is the -3 dB point of v(D_k)/v(G_k) from its value at 1.58 GHz.
+
+### Before: the landed second cut
+
+The table below is the landed second cut on the schematic at V_CON high (`signoff sim` of bench shaper_ac at each
+corner, with a development copy of signoff/numir.toml that has no layout key, so that the shaper's schematic
+netlist with its wire loads is simulated). Section 6 has no 45 deg crossing above 0.1 GHz, since the landed driver
+couples its input through 1.35 pF.
+
+| Figure | tt | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| corner 1 (GHz) | 6.56 | 6.17 | 5.99 | 7.12 | 7.47 |
+| corner 2 (GHz) | 6.43 | 5.98 | 5.83 | 7.00 | 7.34 |
+| corner 3 (GHz) | 6.51 | 5.94 | 5.84 | 7.11 | 7.38 |
+| corner 4 (GHz) | 4.58 | 4.16 | 4.01 | 5.13 | 5.40 |
+| corner 5 (GHz) | 1.83 | 1.55 | 1.58 | 2.19 | 2.17 |
+| corner 6 (GHz) | < 0.1 | < 0.1 | < 0.1 | < 0.1 | < 0.1 |
+| divider 1 | 0.43 | 0.47 | 0.46 | 0.39 | 0.40 |
+| divider 2 | 0.47 | 0.51 | 0.50 | 0.43 | 0.44 |
+| divider 3 | 0.52 | 0.55 | 0.54 | 0.48 | 0.49 |
+| divider 4 | 0.63 | 0.66 | 0.65 | 0.58 | 0.60 |
+| divider 5 | 0.59 | 0.62 | 0.61 | 0.56 | 0.57 |
+| divider 6 | 0.97 | 0.97 | 0.97 | 0.96 | 0.97 |
+| A1 gain at 6.5 GHz | 2.18 | 2.16 | 2.57 | 1.85 | 1.54 |
+| A2 gain at 6.5 GHz | 2.12 | 2.06 | 2.46 | 1.83 | 1.52 |
+| A3 gain at 6.5 GHz | 1.83 | 1.71 | 2.04 | 1.65 | 1.38 |
+| A4 gain at 6.5 GHz | 2.20 | 2.13 | 2.54 | 1.91 | 1.59 |
+| A1 pole (GHz) | 10.3 | 6.8 | 6.9 | 17.2 | 17.4 |
+| A2 pole (GHz) | 9.2 | 6.2 | 6.4 | 15.2 | 15.1 |
+| A3 pole (GHz) | 6.9 | 4.6 | 4.6 | 13.4 | 13.2 |
+| A4 pole (GHz) | 10.0 | 6.7 | 6.8 | 17.8 | 27.3 |
+| driver gain at 2 GHz (dB) | 15.8 | 9.4 | 18.8 | 20.1 | 9.1 |
+| driver gain at 6.5 GHz (dB) | 12.1 | 4.7 | 13.3 | 17.6 | 9.6 |
+| driver gain at 10 GHz (dB) | 5.9 | -2.0 | 6.3 | 11.7 | 3.9 |
+| IMP to ANT peak (GHz) | 5.62 | 4.73 | 4.57 | 6.84 | 7.08 |
+| IMP to ANT at its peak (dB) | -7.1 | -10.0 | 3.6 | -11.0 | -24.1 |
+
+At V_CON low the section corners and dividers move by less than 0.4 GHz and 0.01. The amplifiers and the chain
+are listed below.
+
+| Figure | tt | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| A1 gain at 6.5 GHz | 2.55 | 2.12 | 2.54 | 2.73 | 2.16 |
+| A2 gain at 6.5 GHz | 2.46 | 2.03 | 2.42 | 2.66 | 2.11 |
+| A3 gain at 6.5 GHz | 2.06 | 1.68 | 1.99 | 2.29 | 1.84 |
+| A4 gain at 6.5 GHz | 2.52 | 2.06 | 2.43 | 2.73 | 2.18 |
+| A1 pole (GHz) | 7.7 | 6.5 | 6.4 | 10.0 | 10.8 |
+| A2 pole (GHz) | 7.0 | 6.0 | 5.9 | 9.0 | 9.7 |
+| A3 pole (GHz) | 5.1 | 4.5 | 4.4 | 6.5 | 7.1 |
+| A4 pole (GHz) | 7.3 | 6.6 | 6.5 | 9.4 | 11.9 |
+| IMP to ANT peak (GHz) | 5.19 | 4.68 | 4.47 | 5.96 | 6.31 |
+| IMP to ANT at its peak (dB) | -2.8 | -10.8 | 2.8 | -0.7 | -15.0 |
