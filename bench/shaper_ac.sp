@@ -28,7 +28,8 @@ VP_low vp_low 0 0
 RL_low ant_low 0 50
 CL_low ant_low 0 200f
 
-* AC current into IMP against the chip's VSS: the impgen's idle output is the source resistance
+* AC current into IMP against the chip's VSS: the impgen's idle output is the source resistance.
+* IMP is a net inside numir_analog, reached by its flattened name.
 Iimp_high vssc_high xahigh.imp dc 0 ac 1m
 Iimp_low vssc_low xalow.imp dc 0 ac 1m
 
