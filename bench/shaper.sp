@@ -3,6 +3,11 @@ NUMIR shaper bench: numir_impgen -> numir_shaper -> numir_driver, V_CON high and
 * shaper.sp   pulse shaper between the real neighbours, both levels
 * ---------------------------------------------------------------------------------------------
 
+* the neighbours, loads of the shaper (their schematic netlists)
+.include $ROOT/build/netlist/numir_impgen.spice
+.include $ROOT/build/netlist/numir_bias.spice
+.include $ROOT/build/netlist/numir_driver.spice
+
 .param vcon_high = 1.1
 .param vcon_low  = 0.2
 .param vnmin     = 0.73
