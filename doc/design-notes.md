@@ -258,3 +258,92 @@ are listed below.
 | A4 pole (GHz) | 7.3 | 6.6 | 6.5 | 9.4 | 11.9 |
 | IMP to ANT peak (GHz) | 5.19 | 4.68 | 4.47 | 5.96 | 6.31 |
 | IMP to ANT at its peak (dB) | -2.8 | -10.8 | 2.8 | -0.7 | -15.0 |
+
+### After: the third cut, not landed
+
+The third cut of the shaper was sized and run in this bench, but not landed (see "Third cut: the chain on this
+kit" below). Its table, with the landed driver as the load and the same configuration as the table before, is
+given below for V_CON high. The A4 pole does not read as a pole: section 5 into the landed driver's input makes
+v(D4)/v(G4) rise and fall again.
+
+| Figure | tt | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| corner 1 (GHz) | 8.09 | 6.83 | 6.83 | 9.66 | 9.71 |
+| corner 2 (GHz) | 8.10 | 6.97 | 6.92 | 9.45 | 9.59 |
+| corner 3 (GHz) | 7.30 | 6.28 | 6.24 | 8.53 | 8.66 |
+| corner 4 (GHz) | 7.34 | 6.30 | 6.26 | 8.59 | 8.71 |
+| corner 5 (GHz) | 6.67 | 5.70 | 5.70 | 7.85 | 7.89 |
+| divider 1 | 0.84 | 0.86 | 0.86 | 0.81 | 0.82 |
+| divider 2 | 0.71 | 0.74 | 0.73 | 0.67 | 0.68 |
+| divider 3 | 0.73 | 0.76 | 0.76 | 0.70 | 0.70 |
+| divider 4 | 0.74 | 0.77 | 0.76 | 0.70 | 0.71 |
+| divider 5 | 0.67 | 0.69 | 0.69 | 0.63 | 0.64 |
+| A1 gain at 6.5 GHz | 0.61 | 0.51 | 0.61 | 0.72 | 0.60 |
+| A2 gain at 6.5 GHz | 1.28 | 1.10 | 1.30 | 1.44 | 1.22 |
+| A3 gain at 6.5 GHz | 1.27 | 1.09 | 1.29 | 1.42 | 1.21 |
+| A4 gain at 6.5 GHz | 1.25 | 1.08 | 1.27 | 1.40 | 1.17 |
+| A1 pole (GHz) | 5.5 | 4.9 | 4.9 | 6.4 | 6.4 |
+| A2 pole (GHz) | 6.2 | 5.1 | 5.4 | 7.6 | 6.9 |
+| A3 pole (GHz) | 6.4 | 5.2 | 5.4 | 7.8 | 7.1 |
+| IMP to ANT peak (GHz) | 6.76 | 5.89 | 5.82 | 7.76 | 7.85 |
+| IMP to ANT at its peak (dB) | -19.7 | -27.4 | -13.3 | -15.3 | -28.7 |
+
+The corners of this bench are read from the driving node and leave out the driving drain's resistance R_d. With
+R_d counted, the lower root of s Cs R / (1 + s[R(Cs + Cin) + R_d Cs] + s^2 R_d R Cs Cin) puts sections 2-4 at
+3.1-4.4 GHz (hand estimate from the table and R_d of 181-330 ohm read by an AC current into D1 and D2).
+
+## Third cut: the chain on this kit
+
+The second cut peaks at 4.9 GHz at tt with a fitted order of 3 and f_low 2.45 GHz. The node slopes of bench tx at
+tt (2-4 GHz, dB per octave, second cut, drawn shaper extracted) show where the orders go:
+
+| Node | G1 | D1 | G2 | D2 | G3 | D3 | G4 | D4 | SH | ANT |
+|---|---|---|---|---|---|---|---|---|---|---|
+| V_CON high | 4.2 | 2.3 | 5.7 | 2.5 | 15.7 | 8.3 | 10.2 | 9.8 | 12.2 | 4.8 |
+| V_CON low | 3.5 | 2.8 | 6.6 | 3.1 | 15.9 | 8.5 | 9.8 | 11.7 | 13.4 | 8.6 |
+
+The slopes are read on the raw nodes over the judged slot, so the clock feedthrough (34 mVpp at ANT) is part of
+them; G3's 15.7 dB/octave is that of a small gate swing with a large 2 GHz line removed.
+
+1. **The second cut lost orders in the driver and in the drains.** A1 and A2 lose 2-3 dB/octave between gate and
+   drain, and ANT has 7 dB/octave less than SH. Cause: drain poles of 4.6-10.3 GHz (table before), dividers of
+   0.39-0.66 that the chain bought back with gain, and a driver of six stages, each one pole with a 1.2-2.5 GHz
+   gate high-pass. Fix tried: the third cut of the plan (a three-stage driver with its input as a sixth
+   differentiator, dividers of 0.7-0.85, rppd drain resistance, V_CON switching a PMOS load between a closed
+   switch and a mirror). It moves the order and the lower edge as intended but loses about 25 dB of amplitude (note
+   2), so the second cut stays in the product and the third cut's attempts are recorded here and in
+   signoff/pending.
+2. **The third cut reaches order 6 at 12 mVpp.** Three attempts, each one run of bench tx at tt on the schematic
+   (a development configuration without the layout key, fixed seed):
+
+   | Attempt | Peak (GHz) | f_low (GHz) | Order high / low | ANT (mVpp) | Bit errors | Trim |
+   |---|---|---|---|---|---|---|
+   | 1. third-cut shaper and driver | 6.15 | 3.37 | 6 / 5 | 12.0 | 14 | VN 0.82 V, 88.9 ps |
+   | 2. third-cut shaper, second-cut driver | 5.14 | 1.45 | 1 / 3 | 77.2 | 14 | at its narrow end |
+   | 3. second-cut shaper (extracted), third-cut driver | 6.34 | 3.03 | 3 / 3 | 42.5 | 14 | |
+
+   Attempt 2 ran with the 2.4 ns slot; attempts 1 and 3 with the 5 ns slot. In attempt 1 the background at ANT
+   (32.8 mVpp) is larger than the pulse, and e2g reads -4.0 dB. Cause: the plan's budget takes each section as
+   buffered. Loaded by the next gate and driven from a drain, one amplifier with its section gives, at this kit's
+   gm over loaded gate capacitance, far less than the planned gain of about 2 at the slope that the order needs
+   (note 3). The driver gains -6.3 to -2.7 dB at 6.5 GHz behind its differentiator, because stage 1 must present
+   about 260 ohm to a 75 fF input capacitor and the inverter gains about 1.2 into 50 ohm at 3.4 mA. Not mended: the
+   order, the lower edge and the amplitude cannot be met together in this topology; the rows stand in
+   signoff/pending.
+3. **A stage and its section, loaded by its twin, trade slope for gain steeply.** A scratch sweep (one 16 um
+   sg13_lv NMOS at about 110 uA/um with a resistor load R_d, its section C_s and R, loaded by an identical stage;
+   ideal R and C; R_d 120-500 ohm, C_s 20-200 fF, R 100-1,400 ohm; 448 points a corner) gives the largest transfer
+   G_k to G_k+1 at 6.5 GHz for a given rise from 3.25 to 6.5 GHz. A section with its corner at 7 GHz behind a
+   12 GHz pole rises 1.47 times over that octave, and about 1.43 times a stage over six stages is what a fifth
+   order needs with the impulse's own fall.
+
+   | Rise, 3.25 to 6.5 GHz | 1.0 | 1.2 | 1.35 | 1.47 |
+   |---|---|---|---|---|
+   | Largest transfer at 6.5 GHz, tt | 1.23 | 0.67 | 0.35 | 0.08 |
+   | Largest transfer at 6.5 GHz, slow_hot | 1.14 | 0.60 | 0.30 | 0.07 |
+
+   A fifth order at 200 mVpp needs the chain to pass about 0.3 of the impulse at the peak, and four such stages
+   at a rise of 1.35 with the input section and the driver pass about 0.005. Capacitive source degeneration (an
+   NMOS tail of 40 um at L 0.5 um, a source capacitor of 20-170 fF) was swept the same way and reached a rise of
+   1.25 at most: at 1.2 V the tail sits at 0.25 V of Vds, and its output resistance of about 700 ohm leaves a
+   low-frequency floor at a third of the peak gain.
