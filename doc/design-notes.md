@@ -331,7 +331,7 @@ them; G3's 15.7 dB/octave is that of a small gate swing with a large 2 GHz line 
    order, the lower edge and the amplitude cannot be met together in this topology; the rows stand in
    signoff/pending.
 3. **A stage and its section, loaded by its twin, trade slope for gain steeply.** A scratch sweep (one 16 um
-   sg13_lv NMOS at about 110 uA/um with a resistor load R_d, its section C_s and R, loaded by an identical stage;
+   sg13_lv NMOS at 100 or 200 uA/um with a resistor load R_d, its section C_s and R, loaded by an identical stage;
    ideal R and C; R_d 120-500 ohm, C_s 20-200 fF, R 100-1,400 ohm; 448 points a corner) gives the largest transfer
    G_k to G_k+1 at 6.5 GHz for a given rise from 3.25 to 6.5 GHz. A section with its corner at 7 GHz behind a
    12 GHz pole rises 1.47 times over that octave, and about 1.43 times a stage over six stages is what a fifth
@@ -339,8 +339,8 @@ them; G3's 15.7 dB/octave is that of a small gate swing with a large 2 GHz line 
 
    | Rise, 3.25 to 6.5 GHz | 1.0 | 1.2 | 1.35 | 1.47 |
    |---|---|---|---|---|
-   | Largest transfer at 6.5 GHz, tt | 1.23 | 0.67 | 0.35 | 0.08 |
-   | Largest transfer at 6.5 GHz, slow_hot | 1.14 | 0.60 | 0.30 | 0.07 |
+   | Largest transfer at 6.5 GHz, tt | 1.23 | 0.67 | 0.37 | 0.08 |
+   | Largest transfer at 6.5 GHz, slow_hot (100 uA/um) | 1.14 | 0.60 | 0.30 | 0.07 |
 
    A fifth order at 200 mVpp needs the chain to pass about 0.3 of the impulse at the peak, and four such stages
    at a rise of 1.35 with the input section and the driver pass about 0.005. Capacitive source degeneration (an
