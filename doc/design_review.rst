@@ -6,8 +6,9 @@ NUMIR design review table
 ========
 
 The plan of the transmitter was reviewed twice before circuit work: once before the first whole circuit
-(findings R1-R10), and once after it, on its netlists and block benches (findings R11-R27 and two cases of a
-separate review of the amplitude budget). The table below gives each failing case, its severity, the fix or the
+(findings R1-R10), once after it, on its netlists and block benches (findings R11-R27 and two cases of a
+separate review of the amplitude budget), and once after the second cut landed with the drawn shaper, on the node
+spectra of its transmitter runs (findings R28-R38). The table below gives each failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. Runs are ``signoff sim signoff/numir.toml BENCH --corner C``
 unless another command is named; every figure is from the schematic unless it says extracted.
 
@@ -198,6 +199,84 @@ The second table holds the findings of the second review and its two cases.
      - high
      - Driver input bounded at 60 fF and the last section sized for it; driver gain at the slow corners
      - rows driver_input_cap, driver_gain
+
+The third table holds the findings of the third review. Its fixes were built as the third cut and run, and the
+third cut was not landed: it meets the order and the lower edge at tt but loses about 25 dB of amplitude
+(doc/design-notes.md, "Third cut: the chain on this kit"). Where a row says *open*, the case stands in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - R28
+     - tt: the six-stage driver adds about 10 dB at 2 GHz against 6 GHz and pulls the peak to 4.9 GHz
+     - high
+     - *open*. A three-stage driver with its input as a sixth differentiator was built: its gain at 2 GHz lies
+       5.3-7.3 dB under its gain at 6.5 GHz, but it gains -6.3 to -2.7 dB at 6.5 GHz. The row driver_low_boost comes
+       with that driver
+     - bench shaper_ac ``driver_gain_2g_db_high``, ``driver_gain_6g5_db_high`` at every corner; bench tx
+       ``slope_sh_db_oct``, ``slope_ant_db_oct``
+   * - R29
+     - tt and slow_hot: A1 and A2 lose 2-3 dB/octave between gate and drain
+     - high
+     - *open*. rppd drain resistance and 16 um amplifiers were tried: poles of 5-8 GHz with their sections,
+       gain 1.1-1.4. A scratch sweep of one stage loaded by its twin bounds the trade (design notes, third cut,
+       note 3)
+     - bench shaper_ac ``amp{k}_pole_ghz_high`` at every corner; bench tx ``slope_g{k}_db_oct``,
+       ``slope_d{k}_db_oct``
+   * - R30
+     - every corner: dividers of 0.39-0.66 cost about 28 dB over five sections
+     - high
+     - *open*. Dividers of 0.67-0.86 were reached in the third cut, whose drain resistance then loads each section
+     - bench shaper_ac ``sec{k}_divider_high`` at every corner
+   * - R31
+     - signoff/shaper.toml listed the neighbours as cells, so row sh_swing was held on the schematic
+     - medium
+     - numir_shaper is the only cell; bench shaper includes its neighbours' netlists; the 'tool:' row is removed
+     - ``signoff run signoff/shaper.toml``: sh_swing judged on the extracted core at five corners
+   * - R32
+     - fast_hot: the 5 ns slot holds the falling CLK edge and every tx figure is void; 34 mVpp of background at ANT
+     - high
+     - Slot of 2.4 ns centred on the pulse, ending before the falling CLK edge, end windows 0.7 ns from the centroid
+     - tests/meas.test and tests/tx.test slot cases; bench tx at fast_hot; ``tx.feedthrough_mv``
+   * - R33
+     - fast_cold: the pulse current returns through the bond wires (model 19.3% off)
+     - medium
+     - *open*. The third-cut driver carried 10 pF beside its inverter; the landed driver has none beside it
+     - row model_agreement at fast_cold
+   * - R34
+     - tt: five sections at the peak fit a fourth order
+     - high
+     - *open*. The sixth corner in the driver's input was built; with it the chain fits order 6 at tt (attempt 1) at
+       12 mVpp
+     - row order_high; bench shaper_ac ``sec6_corner_ghz_high``
+   * - R35
+     - tt: the gain product counted four dividers where five act
+     - high
+     - The product was recomputed on the kit: a stage and its section at the needed slope pass 0.3-0.4 at 6.5 GHz,
+       so the chain passes about 0.005 of the impulse against the 0.3 that 200 mVpp needs
+     - design notes, third cut, notes 2 and 3; row amplitude
+   * - R36
+     - slow_hot: the trim's 40 ps end cannot centre the peak
+     - medium
+     - *open* while the chain peaks under 6.3 GHz
+     - ``tx.trim_at_limit`` at every corner
+   * - R37
+     - fast_cold: gain that tracks gm spreads 4-8 times over the corners
+     - medium
+     - *open*. The third cut's stage gain spread 1.33 times a stage on rppd drain resistors
+     - bench shaper_ac ``amp{k}_gain_high`` at every corner; row bias_gm
+   * - R38
+     - slow_hot: 12 dB in three driver stages needs 23-29 GHz of gain-bandwidth a stage
+     - high
+     - *open*. Confirmed: the three-stage driver gains -6.3 dB at 6.5 GHz at slow_hot; row driver_gain unchanged
+     - row driver_gain at every corner
 
 3. Crossings
 ============
