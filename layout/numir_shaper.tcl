@@ -37,7 +37,7 @@ set table {
     C3                      cmim  4.66   1     1
     C4                      cmim  6.29   1     1
     C5                      cmim  6.83   1     1
-    {CB1 CB2 CB3 CB4}       cmim  25.82  1     2
+    {CB1_a CB1_b CB2_a CB2_b CB3_a CB3_b CB4_a CB4_b}  cmim  25.82  1  1
     {CPG1 CPG2 CPG3 CPG4}   cmim  25.82  1     1
     CBT                     cmim  18.26  1     1
     {CVR CNX}               cmim  14.14  1     1
@@ -151,13 +151,33 @@ proc gatex {name i} {
 }
 # y of: diffusion middle, gate bar, end of the source column toward the rail
 proc ymos {name what} {
-    global dev at
-    lassign $dev($name) kind w
-    set y [lindex $at($name) 1]
-    if {$kind eq "nmos"} {
-        return [dict get [list mid [expr {$y + 0.18 + $w / 2}] gate [expr {$y + $w + 0.4}] src [expr {$y + 0.3}]] $what]
+    lassign $::dev($name) kind w
+    set y [lindex $::at($name) 1]
+    set n [dict create mid [expr {$y + 0.18 + $w / 2}] gate [expr {$y + $w + 0.4}] src [expr {$y + 0.3}]]
+    set p [dict create mid [expr {$y + 0.37 + $w / 2}] gate [expr {$y + 0.15}] src [expr {$y + $w + 0.25}]]
+    return [dict get [expr {$kind eq "nmos" ? $n : $p}] $what]
+}
+
+# sources (odd columns) to a rail, drains (even columns) on one strap
+proc common {name x y flip rail dnet dcol gnet gcol} {
+    mos $name $x $y $flip
+    for {set i 0} {$i <= [lindex $::dev($name) 3]} {incr i} {
+        if {$i % 2} {drop $rail [col $name $i] [ymos $name src]} else {lappend drains $i}
     }
-    return [dict get [list mid [expr {$y + 0.37 + $w / 2}] gate [expr {$y + 0.15}] src [expr {$y + $w + 0.25}]] $what]
+    strap $name $drains [ymos $name mid]
+    stub $dnet [col $name $dcol] [ymos $name mid] 3
+    gate $gnet [gatex $name $gcol] [ymos $name gate]
+}
+
+# two devices sharing gate and sources: columns A and B on straps at ya and yb, V on the rail
+proc interleave {name rail cols ya anet acol yb bnet bcol gnet gcol} {
+    foreach c $cols i [lsearch -all $cols *] {lappend idx($c) $i}
+    foreach i $idx(V) {drop $rail [col $name $i] [ymos $name src]}
+    strap $name $idx(A) $ya
+    strap $name $idx(B) $yb
+    stub $anet [col $name $acol] $ya 3
+    stub $bnet [col $name $bcol] $yb 3
+    gate $gnet [gatex $name $gcol] [ymos $name gate]
 }
 
 proc res {name x y {turn 0}} {
@@ -309,14 +329,7 @@ stub PX [col MT0b 0] 0.75
 dummy MNDD1 37.0 0 -1 0 80
 mos MNDS 39.3 0 0 80
 dummy MNDD2 81.6 0 1 0 80
-set cols {A V B V A V B V A V B V A V B V A V B V A V B V A V B V A V B}
-foreach c $cols i [lsearch -all $cols *] {lappend idx($c) $i}
-foreach i $idx(V) {drop VSS [col MNDS $i] [ymos MNDS src]}
-strap MNDS $idx(A) 1.6
-strap MNDS $idx(B) 0.8
-stub NXD [col MNDS 8] 1.6 3
-stub PG [col MNDS 6] 0.8 3
-gate NX [gatex MNDS 15] [ymos MNDS gate]
+interleave MNDS VSS [concat [string repeat "A V B V " 7] A V B] 1.6 NXD 8 0.8 PG 6 NX 15
 res RND 84.5 1.0 1
 stub NX {*}[head RND 1]
 stub NXD {*}[head RND 2]
@@ -325,15 +338,7 @@ stub NXD {*}[head RND 2]
 dummy MPXD1 38.0 $yP -1 1
 mos MPXY 40.03 $yP 1
 dummy MPXD2 46.65 $yP 1 1
-set cols {A V B V A V B V A V B}
-array unset idx
-foreach c $cols i [lsearch -all $cols *] {lappend idx($c) $i}
-foreach i $idx(V) {drop VDD [col MPXY $i] [ymos MPXY src]}
-strap MPXY $idx(A) [expr {$yP + 1.9}]
-strap MPXY $idx(B) [expr {$yP + 0.9}]
-stub PX [col MPXY 8] [expr {$yP + 1.9}] 3
-stub NX [col MPXY 10] [expr {$yP + 0.9}] 3
-gate PX [gatex MPXY 2] [ymos MPXY gate]
+interleave MPXY VDD {A V B V A V B V A V B} [expr {$yP + 1.9}] PX 8 [expr {$yP + 0.9}] NX 10 PX 2
 
 mos MPD 49.2 $yP 1
 drop VDD [col MPD 1] [ymos MPD src]
@@ -373,14 +378,7 @@ foreach k {1 2 3 4} {
     stub NBIAS {*}[head RB$k 2]
     stub B$k {*}[head RB$k 1]
 
-    mos MA$k [expr {$X + 12.5}] 0
-    set nf [lindex $dev(MA$k) 3]
-    for {set i 1} {$i < $nf} {incr i 2} {drop VSS [col MA$k $i] [ymos MA$k src]}
-    set drains {}
-    for {set i 0} {$i <= $nf} {incr i 2} {lappend drains $i}
-    strap MA$k $drains [ymos MA$k mid]
-    stub D$k [col MA$k 2] [ymos MA$k mid] 3
-    gate G$k [gatex MA$k 4] [ymos MA$k gate]
+    common MA$k [expr {$X + 12.5}] 0 0 VSS D$k 2 G$k 4
 
     res RDB$k [expr {$X + 19.0}] 0
     stub D$k {*}[head RDB$k 2]
@@ -395,24 +393,15 @@ foreach k {1 2 3 4} {
     stub D$k [expr {$x + 1.0}] $y 3
 
     # row under VDD: MP upside down, gate resistor
-    mos MP$k [expr {$X + 12.0}] $yP 1
-    set nf [lindex $dev(MP$k) 3]
-    for {set i 1} {$i < $nf} {incr i 2} {drop VDD [col MP$k $i] [ymos MP$k src]}
-    set drains {}
-    for {set i 0} {$i <= $nf} {incr i 2} {lappend drains $i}
-    strap MP$k $drains [ymos MP$k mid]
-    stub D$k [col MP$k 4] [ymos MP$k mid] 3
-    gate P$k [gatex MP$k 3] [ymos MP$k gate]
+    common MP$k [expr {$X + 12.0}] $yP 1 VDD D$k 4 P$k 3
     res RPG$k [expr {$X + 23.0}] [expr {$yP + 1.0}] 1
-        stub PG {*}[head RPG$k 1]
+    stub PG {*}[head RPG$k 1]
     stub P$k {*}[head RPG$k 2]
 
     # caps: CPG above VDD, CB below the VSS rail as two units
     cap CPG$k [expr {$X + 1.5}] [expr {$yV + 2.6}]
     plate VDD CPG$k top [expr {$X + 15.0}]
     plate P$k CPG$k bottom [expr {$X + 26.0}]
-    set dev(CB${k}_a) $dev(CB$k)
-    set dev(CB${k}_b) $dev(CB$k)
     cap CB${k}_b [expr {$X + 1.5}] [expr {$ycap - 55.54}]
     cap CB${k}_a [expr {$X + 1.5}] [expr {$ycap - 27.02}]
     rect metal6 [expr {$X + 14.0}] [expr {$ycap - 41.0}] [expr {$X + 16.0}] [expr {$ycap - 13.0}]
