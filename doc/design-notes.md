@@ -143,6 +143,13 @@ schematic (ngspice 45, the kit's models) unless said otherwise; the block notes 
    kohm (201 mVpp, e2g 3.98 dB), R5 2 x 1.2 kohm with a 1.4 times wider output inverter (221 mVpp, 2.24 dB), R5
    2 x 870 ohm with that inverter (207 mVpp, 2.37 dB), and R5 2 x 1.74 kohm (214 mVpp, 2.54 dB, kept). Every step
    that raised the amplitude lowered the 2 GHz suppression (listed).
+9. **A dummy finger inside a shared-gate PCell is not a shorted dummy.** End fingers with drain and source on one
+   drain net but the pair's gate stayed in LVS as extra devices. Fix: separate dummies with gate, drain and
+   source on the rail.
+10. **At l = 1 um with full via coverage the PCell's column Metal2 comes 0.105 um from its gate bar (M2.b).**
+   Fix: 80% via coverage on MND, MNS and their dummies.
+11. **MT at w = 1.105 um, raised 0.045 um to line up its gate, missed M2.b by 5 nm** after the 5 nm grid rounded
+   its height. Fix: w = 1.11 um (0.3% over the schematic's 1.107 um), raised 0.04 um.
 
 ## The level above and the benches
 

@@ -185,29 +185,36 @@ MP1 current over the A1 current.
 ## 4. Layout
 
 The core is drawn by `layout/numir_shaper.tcl`, a Magic script that places the kit's devices from a size table
-at its top and wires them with explicit tracks and stubs. `make layout` writes `build/layout/numir_shaper.gds`
-(with EXTBlock added over each rppd by `layout/extblock.py`) and the picture below; `make lvs` and `make pex`
-run the sign-off command's DRC, LVS and extraction on it (`signoff/shaper.toml`).
+at its top and draws each connection by hand onto straps at fixed heights. `make layout` writes
+`build/layout/numir_shaper.gds` (with EXTBlock added over each rppd by `layout/extblock.py`) and the picture
+below; `make lvs` and `make pex` run the sign-off command's DRC, LVS and extraction on it (`signoff/shaper.toml`).
 
 ![numir_shaper layout](../numir_shaper_layout.png)
 
-The floorplan is one device row between two routing channels. The bias and steering block sits at the left end,
-then the four stages, each with its section, amplifier, drain divider and load, then C5 and R5. The caps whose
-bottom plate is VSS form a row below the lower channel, and the load-gate decoupling caps sit above the upper
-channel over their stages. The mirrors are matched as follows.
+The floorplan is two device rows between a VSS rail and a VDD rail, with the signal straps on Metal3 between the
+rows. The NMOS devices, the resistors and C1-C5 stand on the VSS rail; the PMOS devices, placed upside down,
+and the gate resistors RPG_k hang from the VDD rail. Sources drop to their rail on Metal1, drains and resistor
+heads reach the straps on Metal4, gates on Metal2. The bias and steering block sits at the left end, then the
+four amplifier stages as identical 30 um tiles, then C5 and R5. The caps whose bottom plate is VSS form a row
+below the VSS rail (CB_k as two 25.8 um units under its tile), and CPG_k sits above the VDD rail over its
+stage. The mirrors are matched as follows.
 
 | Devices | Arrangement |
 |---|---|
-| MPX, MPY | 5 + 5 single-finger units interleaved, a dummy at each end |
-| MND, MNS | 15 + 15 units interleaved, dummies at the ends |
+| MPX, MPY | one 10-finger device, drain columns interleaved (A B A B A B), a dummy at each end |
+| MND, MNS | one 30-finger device, drain columns interleaved, a dummy at each end |
 | MT0, MT | common centroid, dummy-MT0-MT-MT0-dummy |
 
-The load diode MPD is not matched with its loads: it sits beside MPX and MPY, 40-130 um from MP1-MP4, and each
-load gate has its own RC filter. The drawn core measures 313 x 88 um (27,590 um2). Its extracted wiring adds
-about 8.6-9.3 fF on each gate G_k and 17.6-18.7 fF on each drain D_k, against the schematic's 4 fF estimates,
-and lowered SH at tt from 99.8 to 68.8 mVpp before R5 was raised (bench shaper, signoff/shaper.toml, capacitance
-only). With resistance extracted as well, SH fell to 54.2 mVpp in a development run; the sign-off uses the
-capacitance-only extraction.
+Each dummy has gate, drain and source on its rail. The load diode MPD is not matched with its loads: it sits
+beside MPX and MPY, 40-130 um from MP1-MP4, and each load gate has its own RC filter.
+
+The drawn core measures 220.5 x 111.3 um (24,533 um2) and its extracted wiring capacitance is 387 fF, against
+27,590 um2 and 590 fF for the previous drawing (signoff/shaper.toml, capacitance only). The gates G_k carry
+6.4-7.4 fF and the drains D_k 19.5-23.2 fF (previously 8.6-9.3 and 17.6-18.7 fF), because each D_k strap runs
+into the next tile to reach C_(k+1). In the chain budget bench at tt (shaper_ac, extracted core) this raised the
+section corners at VCON high by 1-6% (section 1 from 6.31 to 6.71 GHz) and lowered the amplifier poles by 2.6-4.3%
+(stage 4 from 8.64 to 8.27 GHz), with the gains 1-2% lower. The row sh_swing is met at every corner (29.6 to
+146.2 mVpp) in the same sign-off run.
 
 ## 5. Status
 
