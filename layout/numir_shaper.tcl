@@ -103,15 +103,13 @@ proc stack {x y a b} {
 }
 
 proc place {name x y args} {
-    global at
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell {*}$args
-    set at($name) [list $x $y]
+    set ::at($name) [list $x $y]
 }
 
 proc mos {name x y {flip 0} {via 100}} {
-    global dev
-    lassign $dev($name) kind w l nf
+    lassign $::dev($name) kind w l nf
     place $name $x $y sg13g2::sg13_lv_$kind $name w $w l $l nf $nf guard 0 botc 0 \
         conn_gates [expr {$nf > 1}] viasrc $via viadrn $via
     if {$flip} {
@@ -128,7 +126,6 @@ proc bbox {name} {
 }
 # a dummy with drain, source and gate on the rail; its gate goes out on the side away from the group
 proc dummy {name x y side {flip 0} {via 100}} {
-    global rail
     mos $name $x $y $flip $via
     set net [expr {$flip ? "VDD" : "VSS"}]
     foreach i {0 1} {drop $net [col $name $i] [ymos $name src]}
@@ -138,16 +135,14 @@ proc dummy {name x y side {flip 0} {via 100}} {
     foreach layer {metal1 metal2} {
         rect $layer [gatex $name 0] [expr {$yg - 0.105}] [expr {$xo + 0.1 * $side}] [expr {$yg + 0.105}]
     }
-    rect metal1 [expr {$xo - 0.1}] $yg [expr {$xo + 0.1}] $rail($net)
+    rect metal1 [expr {$xo - 0.1}] $yg [expr {$xo + 0.1}] $::rail($net)
 }
 proc col {name i} {
-    global dev at
-    lassign $dev($name) kind w l
-    return [expr {[lindex $at($name) 0] + ($kind eq "pmos" ? 0.46 : 0.15) + $i * ($l + 0.38)}]
+    lassign $::dev($name) kind w l
+    return [expr {[lindex $::at($name) 0] + ($kind eq "pmos" ? 0.46 : 0.15) + $i * ($l + 0.38)}]
 }
 proc gatex {name i} {
-    global dev
-    return [expr {[col $name $i] + ([lindex $dev($name) 2] + 0.38) / 2}]
+    return [expr {[col $name $i] + ([lindex $::dev($name) 2] + 0.38) / 2}]
 }
 # y of: diffusion middle, gate bar, end of the source column toward the rail
 proc ymos {name what} {
@@ -181,8 +176,7 @@ proc interleave {name rail cols ya anet acol yb bnet bcol gnet gcol} {
 }
 
 proc res {name x y {turn 0}} {
-    global dev at
-    lassign $dev($name) kind w l
+    lassign $::dev($name) kind w l
     place $name $x $y sg13g2::rppd $name w $w l $l bar 0 guard 0
     if {$turn} {
         select cell $name
@@ -191,7 +185,7 @@ proc res {name x y {turn 0}} {
         select cell $name
         move to ${x}um ${y}um
         select clear
-        set at($name,turn) 1
+        set ::at($name,turn) 1
     }
     # the PCell's head pads are under the Metal2 minimum area
     foreach i {1 2} {
@@ -201,22 +195,20 @@ proc res {name x y {turn 0}} {
 }
 # head 1 is the bottom (turned: left) one
 proc head {name i} {
-    global dev at
-    lassign $dev($name) kind w l
-    lassign $at($name) x y
+    lassign $::dev($name) kind w l
+    lassign $::at($name) x y
     set h [expr {$l + 0.86}]
     set d [expr {$i == 1 ? 0.19 : $h - 0.19}]
-    if {[info exists at($name,turn)]} {return [list [expr {$x + $d}] [expr {$y + $w / 2}]]}
+    if {[info exists ::at($name,turn)]} {return [list [expr {$x + $d}] [expr {$y + $w / 2}]]}
     return [list [expr {$x + $w / 2}] [expr {$y + $d}]]
 }
 
 # segments in series, joined at alternate ends; both free heads at the bottom
 proc serpentine {name x y} {
-    global dev at
-    lassign $dev($name) kind w l n
+    lassign $::dev($name) kind w l n
     for {set i 0} {$i < $n} {incr i} {
         set seg ${name}_$i
-        set dev($seg) $dev($name)
+        set ::dev($seg) $::dev($name)
         res $seg [expr {$x + 1.5 * $i}] $y
         if {$i > 0} {
             lassign [head ${name}_[expr {$i - 1}] [expr {$i % 2 ? 2 : 1}]] x1 y1
@@ -227,40 +219,34 @@ proc serpentine {name x y} {
 }
 
 proc cap {name x y} {
-    global dev
-    lassign $dev($name) kind s
+    lassign $::dev($name) kind s
     place $name $x $y sg13g2::cap_cmim $name w $s l $s
 }
 proc capx {name} {
-    global dev at
-    return [expr {[lindex $at($name) 0] + [lindex $dev($name) 1] / 2 + 0.6}]
+    return [expr {[lindex $::at($name) 0] + [lindex $::dev($name) 1] / 2 + 0.6}]
 }
 
 # Metal1 from a source column or a resistor head to its rail
 proc drop {net x y} {
-    global rail
-    rect metal1 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $rail($net)
+    rect metal1 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $::rail($net)
 }
 proc target {net} {
-    global rail ytrack
-    if {[info exists rail($net)]} {return [list $rail($net) 1]}
-    return [list $ytrack($net) 3]
+    if {[info exists ::rail($net)]} {return [list $::rail($net) 1]}
+    return [list $::ytrack($net) 3]
 }
 # Metal4 from a pad on metal level a at (x, y) to the net's strap or rail
 proc stub {net x y {a 2}} {
-    global xs
     lassign [target $net] yt b
     stack $x $y $a 4
     rect metal4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $yt
     stack $x $yt $b 4
-    lappend xs($net) $x
+    lappend ::xs($net) $x
 }
 # Metal2 from a gate bar to the net's strap
 proc gate {net x y} {
-    global xs ytrack
-    rect metal2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $ytrack($net)
-    stack $x $ytrack($net) 2 3
-    lappend xs($net) $x
+    rect metal2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $::ytrack($net)
+    stack $x $::ytrack($net) 2 3
+    lappend ::xs($net) $x
 }
 # Metal3 strap over MOS columns at height y
 proc strap {name cols y} {
@@ -271,10 +257,9 @@ proc strap {name cols y} {
 }
 # cap plates: TopMetal1 from the top plate, Metal5 from the bottom plate at x
 proc plate {net name which x} {
-    global at dev xs
     lassign [target $net] yt b
-    lassign $at($name) x0 y0
-    set s [expr {[lindex $dev($name) 1] + 1.2}]
+    lassign $::at($name) x0 y0
+    set s [expr {[lindex $::dev($name) 1] + 1.2}]
     set yc [expr {$y0 + $s / 2}]
     if {$which eq "top"} {
         rect metal6 [expr {$x - 1.0}] $yc [expr {$x + 1.0}] $yt
@@ -284,7 +269,7 @@ proc plate {net name which x} {
         rect metal5 [expr {$x - 0.5}] $edge [expr {$x + 0.5}] $yt
         stack $x $yt $b 5
     }
-    lappend xs($net) $x
+    lappend ::xs($net) $x
 }
 
 drc off
