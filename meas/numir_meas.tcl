@@ -1,23 +1,24 @@
-# numir_meas: the pulse measurements of the NUMIR transmitter (architecture, "Measurements").
-#
-# One pulse is taken from a waveform of the ANT node: a 5 ns slot centred on that pulse's energy centroid, its
-# baseline the mean of the slot's first and last 0.5 ns, linearised at 1 ps. Its Fourier integral V(f) is a direct
-# DFT on a 10 MHz grid from 0.1 to 15 GHz, and PSD(f) = 2 |V(f)|^2 / 50 ohm x 200 MHz, in dBm/MHz.
-# Every procedure fails with an error (never a zero) on a waveform that is empty, garbled, non-monotonic in time,
-# shorter than its slot, or whose slot ends differ from the baseline by more than 0.5% of the peak.
+# ----------------------------------------------------------------------------------------------------------
+# numir_meas.tcl: pulse measurements of the NUMIR transmitter
+# ----------------------------------------------------------------------------------------------------------
 
 namespace eval ::numir::meas {
-    variable slot_s     5e-9     ;# slot length
-    variable edge_s     0.5e-9   ;# each baseline window
-    variable step_s     1e-12    ;# linearisation step
-    variable f_lo_hz    0.1e9    ;# spectrum grid
-    variable f_hi_hz    15e9
-    variable f_step_hz  10e6
-    variable rload      50.0     ;# conducted into 50 ohm
-    variable prf_hz     200e6    ;# pulse rate
-    variable end_tol    0.005    ;# slot ends within 0.5% of the peak
-    variable base_clear 1e-9     ;# each baseline window at least this far from the centroid
-    variable bound_2g_db 0.5     ;# the largest move of the 2 GHz reading that a slot's ends may allow
+    # slot around the energy centroid
+    variable slot_s      5e-9
+    variable edge_s      0.5e-9
+    variable base_clear  1e-9
+    variable step_s      1e-12
+
+    # spectrum grid
+    variable f_lo_hz     0.1e9
+    variable f_hi_hz     15e9
+    variable f_step_hz   10e6
+    variable rload       50.0
+    variable prf_hz      200e6
+
+    # baseline rule
+    variable end_tol     0.005
+    variable bound_2g_db 0.5
 }
 
 # Read a waveform file: lines "t v" (or ngspice wrdata "t v t v2 ..."; column COL of the values, from 1).
@@ -90,7 +91,7 @@ proc ::numir::meas::centroid {ts vs t0 t1} {
 }
 
 # The slot of the pulse inside the search window [w0, w1]: a dict with t0, dt, x (baseline removed), baseline,
-# centroid. The centroid is found in the window, refined once in the slot, and the slot must lie in the waveform.
+# centroid, ends, ka and kb. The centroid is found in the window and refined twice in the slot.
 proc ::numir::meas::slot {wave w0 w1} {
     variable slot_s; variable edge_s; variable step_s; variable end_tol; variable base_clear
     lassign $wave ts vs
@@ -99,20 +100,17 @@ proc ::numir::meas::slot {wave w0 w1} {
         error "numir_meas: search window $w0..$w1 s is not inside the waveform $tfirst..$tlast s"
     }
     set tc [centroid $ts $vs $w0 $w1]
-    for {set pass 0} {$pass < 2} {incr pass} {
+    for {set pass 0} {$pass < 3} {incr pass} {
         set t0 [expr {$tc - $slot_s / 2}]; set t1 [expr {$tc + $slot_s / 2}]
         if {$t0 < $tfirst || $t1 > $tlast} {
             error "numir_meas: waveform $tfirst..$tlast s is shorter than the slot $t0..$t1 s"
         }
-        set tc [centroid $ts $vs $t0 $t1]
+        if {$pass < 2} { set tc [centroid $ts $vs $t0 $t1] }
     }
-    set t0 [expr {$tc - $slot_s / 2}]; set t1 [expr {$tc + $slot_s / 2}]
-    if {$t0 < $tfirst || $t1 > $tlast} {
-        error "numir_meas: waveform $tfirst..$tlast s is shorter than the slot $t0..$t1 s"
-    }
-    if {$tc - ($t0 + $edge_s) < $base_clear || ($t1 - $edge_s) - $tc < $base_clear} {
+    if {$tc - ($t0 + $edge_s) < $base_clear - 1e-15 || ($t1 - $edge_s) - $tc < $base_clear - 1e-15} {
         error "numir_meas: baseline windows closer than $base_clear s to the centroid"
     }
+
     set n [expr {int(round($slot_s / $step_s)) + 1}]
     set x [resample $ts $vs $t0 $step_s $n]
     set ne [expr {int(round($edge_s / $step_s))}]
@@ -122,7 +120,7 @@ proc ::numir::meas::slot {wave w0 w1} {
     set b1 [expr {$b1 / $ne}]; set b2 [expr {$b2 / $ne}]
     set base [expr {($b1 + $b2) / 2}]
 
-    # Baseline is the line through both end windows, so a drift leaves nothing behind.
+    # The baseline is the line through both window means, which removes a linear drift exactly.
     set ka [expr {($ne - 1) / 2.0}]
     set kb [expr {$n - 1 - $ka}]
     set y {}
@@ -142,7 +140,7 @@ proc ::numir::meas::slot {wave w0 w1} {
         }
     }
     return [dict create t0 $t0 dt $step_s x $y baseline $base centroid $tc ends [expr {$b2 - $b1}] \
-                ka $ka kb $kb]
+                ka $ka kb $kb ne $ne]
 }
 
 # ---- Background of the record ----------------------------------------------------------------------------
@@ -236,31 +234,49 @@ proc ::numir::meas::spectrum {slot} {
     return [dict create fs $fs psd $psd]
 }
 
-# The largest error in dB that a step of the slot's end difference, anywhere in the slot, can put on the PSD at
-# f once the line baseline is removed. The step and the line it leaves give A exp(-jwt_s) - B, whose largest
-# magnitude over t_s is |A| + |B|.
+# The largest move in dB of the slot's |V(f)| that a baseline step could cause and the end rule still accept.
+# The whole end difference is put on a step at each sample in turn, its height set so that the two window means
+# differ by exactly that much. A step inside a window needs a larger height for the same end difference, so the
+# worst case lies there and not in the middle. A linear drift leaves nothing behind the line baseline.
 proc ::numir::meas::step_bound_db {slot f} {
     set x [dict get $slot x]; set dt [dict get $slot dt]
-    set d [expr {abs([dict get $slot ends])}]
+    set d [dict get $slot ends]
     if {$d == 0.0} { return 0.0 }
     set n [llength $x]
+    set ne [dict get $slot ne]
     set ka [dict get $slot ka]; set kb [dict get $slot kb]
-    set w [expr {2.0 * acos(-1) * $f}]
-    set span [expr {($n - 1) * $dt}]
-    set re 0.0; set im 0.0
+    set w [expr {-2.0 * acos(-1) * $f * $dt}]
+    set c [expr {cos($w)}]; set s [expr {sin($w)}]
+
+    # transforms of the two line weights and of a step at each sample
+    set pr 0.0; set pim 0.0; set qr 0.0; set qim 0.0
+    set zr 1.0; set zi 0.0
+    set zs {}
     for {set k 0} {$k < $n} {incr k} {
         set r [expr {($k - $ka) / ($kb - $ka)}]
-        set re [expr {$re + $r * cos($w * $k * $dt)}]
-        set im [expr {$im - $r * sin($w * $k * $dt)}]
+        set pr [expr {$pr + (1.0 - $r) * $zr}]; set pim [expr {$pim + (1.0 - $r) * $zi}]
+        set qr [expr {$qr + $r * $zr}]; set qim [expr {$qim + $r * $zi}]
+        lappend zs $zr $zi
+        set t [expr {$zr * $c - $zi * $s}]
+        set zi [expr {$zr * $s + $zi * $c}]
+        set zr $t
     }
-    set re [expr {$re * $dt}]; set im [expr {$im * $dt}]
-    # B = exp(-jwT)/(jw) + line
-    set bre [expr {-sin($w * $span) / $w + $re}]
-    set bim [expr {-cos($w * $span) / $w + $im}]
-    set e [expr {$d * (1.0 / $w + hypot($bre, $bim))}]
+    set worst 0.0
+    set tr 0.0; set ti 0.0
+    for {set k [expr {$n - 1}]} {$k >= 1} {incr k -1} {
+        set tr [expr {$tr + [lindex $zs [expr {2 * $k}]]}]
+        set ti [expr {$ti + [lindex $zs [expr {2 * $k + 1}]]}]
+        set f1 [expr {max(0, $ne - $k) / double($ne)}]
+        set f2 [expr {min($ne, $n - $k) / double($ne)}]
+        set h [expr {$d / ($f2 - $f1)}]
+        set er [expr {$h * ($tr - $f1 * $pr - $f2 * $qr)}]
+        set ei [expr {$h * ($ti - $f1 * $pim - $f2 * $qim)}]
+        set worst [expr {max($worst, hypot($er, $ei))}]
+    }
+    set e [expr {$worst * $dt}]
     set v [expr {sqrt([dft_mag2 $x $dt $f])}]
     if {$e >= $v} { return Inf }
-    return [expr {20.0 * log10(($v + $e) / $v)}]
+    return [expr {-20.0 * log10(1.0 - $e / $v)}]
 }
 
 # PSD at one frequency (dBm/MHz), for the 2 GHz reading.
@@ -434,7 +450,7 @@ proc ::numir::meas::pulse {wave w0 w1 {with_order 0}} {
         vpp_mv [expr {1e3 * [vpp $s]}] \
         duration_ns [expr {1e9 * [duration $s]}] \
         rel2g_db [expr {$p2 - $ppk}] \
-        rel2g_bound_db [step_bound_db $s 2e9] \
+        rel2g_bound_db [expr {[step_bound_db $s 2e9] + [step_bound_db $s $fpk]}] \
         centroid_ns [expr {1e9 * [dict get $s centroid]}]]
     if {$with_order} {
         set fit [order_fit $s]

@@ -172,6 +172,61 @@ test step-drift-2ghz {steps of 0.01-1% of the peak at five places and a drift: t
     list [lsearch -all -inline -not -regexp $out {^(held|refused)$}] [lindex $out 0]
 } -result {{} held}
 
+# The largest move of the 2 GHz reading over steps of height h at every 10 ps of the slot of pulse wave w: {t move_db}.
+proc worst_step {w h} {
+    lassign $w ts vs
+    set s0 [::numir::meas::slot $w 8e-9 12e-9]
+    set t0 [dict get $s0 t0]
+    set p0 [::numir::meas::psd_at $s0 2e9]
+    set worst {0 0.0}
+    for {set k 1} {$k < 500} {incr k} {
+        set tstep [expr {$t0 + $k * 10e-12 + 1e-12}]
+        set v2 {}
+        foreach t $ts v $vs { lappend v2 [expr {$t > $tstep ? $v + $h : $v}] }
+        if {[catch {::numir::meas::slot [list $ts $v2] 8e-9 12e-9} s]} continue
+        set move [expr {abs([::numir::meas::psd_at $s 2e9] - $p0)}]
+        if {$move > [lindex $worst 1]} { set worst [list $tstep $move] }
+    }
+    return $worst
+}
+
+test step-drift-any-place {R26: fifth and sixth order, steps of 0.02-0.9% of the peak at five places and where they move the 2 GHz reading most, and a drift: each held within 0.5 dB or refused} -body {
+    set out {}
+    foreach n {5 6} {
+        set sig [expr {sqrt($n) / (2 * $pi * 6.3e9)}]
+        lassign [pulse_of $n $sig] w a
+        set ref [::numir::meas::pulse $w 8e-9 12e-9]
+        lassign $w ts vs
+        foreach frac {0.0002 0.002 0.009} {
+            set h [expr {$frac * 0.3}]
+            set places [list 7.7e-9 9.3e-9 10.05e-9 10.75e-9 12.39e-9 [lindex [worst_step $w $h] 0]]
+            foreach tstep $places {
+                set v2 {}
+                foreach t $ts v $vs { lappend v2 [expr {$t > $tstep ? $v + $h : $v}] }
+                lappend out [two_ghz_verdict $ts $v2 $ref]
+            }
+            set v2 {}
+            foreach t $ts v $vs { lappend v2 [expr {$v + $h * ($t - 7.5e-9) / 5e-9}] }
+            lappend out [two_ghz_verdict $ts $v2 $ref]
+        }
+    }
+    list [lsearch -all -inline -not -regexp $out {^(held|refused)$}] [expr {"held" in $out}] [expr {"refused" in $out}]
+} -result {{} 1 1}
+
+test step-in-window {R26: a step 10 ps before the slot's end, whose end difference understates its height, stays inside the bound} -body {
+    set sig6 [expr {sqrt(6.0) / (2 * $pi * 6.3e9)}]
+    lassign [pulse_of 6 $sig6] w6 a6
+    set ref [::numir::meas::pulse $w6 8e-9 12e-9]
+    lassign $w6 ts vs
+    set h [expr {0.003 * 0.3}]
+    set tstep [expr {[dict get $ref centroid_ns] * 1e-9 + 2.49e-9}]
+    set v2 {}
+    foreach t $ts v $vs { lappend v2 [expr {$t > $tstep ? $v + $h : $v}] }
+    set m [::numir::meas::pulse [list $ts $v2] 8e-9 12e-9]
+    set move [expr {abs([dict get $m rel2g_db] - [dict get $ref rel2g_db])}]
+    list [expr {$move > 0.05}] [expr {[dict get $m rel2g_bound_db] >= $move}] [expr {[dict get $m rel2g_bound_db] <= 0.5}]
+} -result {1 1 1}
+
 test empty-refused {an empty waveform fails} -body {
     ::numir::meas::read_wave [file join $here cases empty.txt]
 } -returnCodes error -match glob -result {*empty waveform*}
