@@ -7,7 +7,7 @@ numir_impgen bench: impulse width, peak and current over the VN trim range, and 
 * fwhm_monotonic (1 when the width falls at every step of VN), impgen_current_ma (the highest over the codes),
 * spur_v, vn_min_v, imp_rise_ps and imp_fall_ps (10-90 % of the peak, at the middle code 3).
 
-.param vnmin = 0.73
+.param vnmin = 0.5
 .param code = 6
 .param vnc = {vnmin + code * (vdd - vnmin) / 6}
 

@@ -10,9 +10,9 @@ NUMIR shaper bench: numir_impgen -> numir_shaper -> numir_driver, V_CON high and
 
 .param vcon_high = 1.1
 .param vcon_low  = 0.2
-.param vnmin     = 0.73
-* trim code per supply: 45-58 ps FWHM at every corner (impgen datasheet, trim table)
-.param code = {vdd < 1.17 ? 5 : (vdd < 1.23 ? 4 : 3)}
+.param vnmin     = 0.5
+* trim code per supply: 51-59 ps FWHM at every corner (doc/blocks/impgen.md, trim table)
+.param code = {vdd < 1.17 ? 6 : (vdd < 1.23 ? 4 : 3)}
 .param vnc  = {vnmin + code * (vdd - vnmin) / 6}
 
 * supplies: the shaper alone on its own source for its current

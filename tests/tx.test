@@ -105,7 +105,7 @@ proc with_peak {body} {
 test trim-finds-target {the trim brackets, then lands within 1% of 6.3 GHz in at most 7 runs, on straight and curved peak(VN)} -body {
     set out {}
     foreach k {1.0 2.0} {
-        proc ::peak_of {vn} "expr {4.0e9 + 4.0e9 * pow((\$vn - 0.73) / 0.47, $k)}"
+        proc ::peak_of {vn} "expr {4.0e9 + 4.0e9 * pow((\$vn - $::numir::tx::vn_min) / (1.2 - $::numir::tx::vn_min), $k)}"
         with_peak {
             lassign [::numir::tx::trim] vn lim runs
             lappend out [list [expr {abs([::peak_of $vn] / 6.3e9 - 1) <= 0.01}] $lim [expr {$runs <= 7}] [expr {[llength $::trial_log] == $runs}]]
@@ -115,25 +115,25 @@ test trim-finds-target {the trim brackets, then lands within 1% of 6.3 GHz in at
 } -result {{1 0 1 1} {1 0 1 1}}
 
 test trim-steep {on a steep peak(VN) the trim stops at 7 runs with the best code it tried, better than either end} -body {
-    proc ::peak_of {vn} {expr {4.0e9 + 4.0e9 * pow(($vn - 0.73) / 0.47, 9)}}
+    proc ::peak_of {vn} "expr {4.0e9 + 4.0e9 * pow((\$vn - $::numir::tx::vn_min) / (1.2 - $::numir::tx::vn_min), 9)}"
     with_peak {
         lassign [::numir::tx::trim] vn lim runs
         set errs {}
         foreach v $::trial_log { lappend errs [expr {abs([::peak_of $v] - 6.3e9)}] }
         set best [lindex [lsort -real $errs] 0]
         list $runs $lim [expr {abs([::peak_of $vn] - 6.3e9) == $best}] \
-             [expr {$best < abs([::peak_of 1.2] - 6.3e9) && $best < abs([::peak_of 0.73] - 6.3e9)}]
+             [expr {$best < abs([::peak_of 1.2] - 6.3e9) && $best < abs([::peak_of $::numir::tx::vn_min] - 6.3e9)}]
     }
 } -result {7 0 1 1}
 
 test trim-at-limit {a range that cannot bracket returns the nearer end and trim_at_limit 1, both ways} -body {
     set out {}
     foreach {lo hi} {3e9 5e9 7e9 9e9} {
-        proc ::peak_of {vn} "expr {$lo + ($hi - $lo) * (\$vn - 0.73) / 0.47}"
+        proc ::peak_of {vn} "expr {$lo + ($hi - $lo) * (\$vn - $::numir::tx::vn_min) / (1.2 - $::numir::tx::vn_min)}"
         with_peak { lappend out [::numir::tx::trim] }
     }
-    set out
-} -result {{1.2 1 2} {0.73 1 2}}
+    list [lindex $out 0] [lreplace [lindex $out 1] 0 0 [expr {[lindex $out 1 0] == $::numir::tx::vn_min}]]
+} -result {{1.2 1 2} {1 1 2}}
 
 test missing-env {the bench refuses to run outside signoff} -body {
     unset -nocomplain ::env(SIGNOFF_DIR)
