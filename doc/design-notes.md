@@ -354,3 +354,40 @@ them; G3's 15.7 dB/octave is that of a small gate swing with a large 2 GHz line 
    NMOS tail of 40 um at L 0.5 um, a source capacitor of 20-170 fF) was swept the same way and reached a rise of
    1.25 at most: at 1.2 V the tail sits at 0.25 V of Vds, and its output resistance of about 700 ohm leaves a
    low-frequency floor at a third of the peak gain.
+
+## Third cut: measurement and impulse (meas/numir_meas.tcl, doc/blocks/impgen.md)
+
+1. **The 5 ns slot held the falling CLK edge** about 2.1 ns after the centroid, where the feedthrough depends on
+   the data, and bench tx refused the fast_hot pulse (ends 1.42 % of the peak apart). Fix: a slot of 2.4 ns
+   centred on the centroid (baseline windows of 0.5 ns, 0.7 ns from it), which ends before the falling edge.
+   Bench tx passes the edge's time to the slot, which refuses a slot that reaches it (tests/tx.test
+   `slot-before-falling-edge`).
+2. **The 2 GHz bound let a step inside a baseline window through.** A step late in the last window moves that
+   window's mean by only a fraction of its height, so the end difference understated the step, and the bound
+   counted only an upward move. Fix: the bound puts the whole end difference on a step at every sample in turn,
+   with the height that gives that difference, and takes the larger of the two directions at 2 GHz and at the
+   peak. A linear drift leaves nothing behind the line baseline. e2g_suppression refuses a slot whose bound
+   exceeds 0.5 dB (tests/meas.test `step-drift-any-place`, `step-in-window`). In the 2.4 ns slot a step of 0.3 %
+   of the peak moved the 2 GHz reading of a fifth- or sixth-order pulse at 6.3 GHz by up to 0.9 dB, and the
+   bound then passes only end differences under about 0.02-0.04 % of the peak.
+3. **The 2.4 ns slot refuses the second-cut pulse.** At tt its ANT pulse leaves a tail of 1.3-1.8 mV from
+   0.7 ns to beyond 1.2 ns after the centroid, so the slot's ends lie 0.51 % (V_CON high) to 1.0 % (the trim's
+   wide end) of the peak apart, and the trim stops at its second run. Cause: a slow settling of the chain after
+   each pulse, which the zero-bit background does not hold. Not mended here; the chain of the third cut must
+   settle within 0.7 ns of the centroid.
+4. **34 mVpp of clock background at ANT (design review R32).** Cause: the whole chip moved 86 mVpp against the
+   board's ground on each CLK edge, and ANT follows the chip's rails through the driver's coupling capacitor.
+   The charge came from pins driven from the board and returning through the bond wires: the transmission
+   gate's coupling into VN and VP, and the CLK pin's current into B1; the buffers' edge current also stepped
+   the on-chip rail by 17.7 mV. Fix in numir_impgen: VN and VP filtered on chip (10 kohm, 2 pF), a local rail
+   VDDI behind 25 ohm with 20 pF, B1 halved, and 5 kohm before B1. Records of bench tx at tt: 4.99 mVpp
+   (5.48 mVpp at V_CON low).
+5. **The trim's wide end spread 89-221 ps over the corners** because the gate ran near its threshold at
+   VN_MIN = 0.73 V. Fix: an always-on pass (8 um NMOS and PMOS) beside the gate sets the widest impulse, and
+   VN_MIN = 0.5 V, where the gate is off at every corner: 91-167 ps.
+6. **A larger delay inverter narrowed the impulse but lost its peak.** With L1 at 44/88 um and the first cut's
+   output stage, the narrowest impulse fell to 44 ps at slow_cold with a peak of 0.734 V, under 0.8 VDD. Cause:
+   the output inverter's edges into the shaper's input set the floor. Fix: the NAND3 and the output stage 1.75
+   times larger, L1 2.4 times and B2 twice the first cut: 53 ps at slow_hot and 49 ps at slow_cold with a peak
+   of 0.97 V. A larger L1 (2.8 times) gave 45 ps at slow_cold with 0.875 V and was not taken, so the narrow
+   end stays above the 40 ps aimed at.
