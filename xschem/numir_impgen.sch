@@ -170,3 +170,9 @@ C {sg13g2_pr/rppd.sym} 5400 1000 0 0 {name=RCK w=0.5e-6 l=9.6e-6 model=rppd body
 C {devices/lab_pin.sym} 5400 970 0 0 {name=l95 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 5400 1030 0 0 {name=l96 sig_type=std_logic lab=CLKR}
 T {RCK 5 kohm: with B1's gate a 135 ps input filter, so the CLK pin current spreads out and bounces the chip less (ANT background 10.2 to 5.0 mV at tt)} 5440 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 300 0 0 {name=MA7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4520 270 0 0 {name=l97 sig_type=std_logic lab=VDDI}
+C {devices/lab_pin.sym} 4480 300 0 0 {name=l98 sig_type=std_logic lab=DQ}
+C {devices/lab_pin.sym} 4520 330 0 0 {name=l99 sig_type=std_logic lab=S2}
+C {devices/lab_pin.sym} 4520 300 0 0 {name=l100 sig_type=std_logic lab=VDDI}
+T {S2 PMOS 2u: charges S2 while DQ is low; after a one, S2 was left at VSS and the next edge shared it with ND (a 42 mVpp blip at IMP, 9.5 mVpp of background at ANT at slow_cold)} 4560 280 0 0 0.2 0.2 {}

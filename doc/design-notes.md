@@ -375,19 +375,24 @@ them; G3's 15.7 dB/octave is that of a small gate swing with a large 2 GHz line 
    wide end) of the peak apart, and the trim stops at its second run. Cause: a slow settling of the chain after
    each pulse, which the zero-bit background does not hold. Not mended here; the chain of the third cut must
    settle within 0.7 ns of the centroid.
-4. **34 mVpp of clock background at ANT (design review R32).** Cause: the whole chip moved 86 mVpp against the
-   board's ground on each CLK edge, and ANT follows the chip's rails through the driver's coupling capacitor.
-   The charge came from pins driven from the board and returning through the bond wires: the transmission
-   gate's coupling into VN and VP, and the CLK pin's current into B1; the buffers' edge current also stepped
-   the on-chip rail by 17.7 mV. Fix in numir_impgen: VN and VP filtered on chip (10 kohm, 2 pF), a local rail
-   VDDI behind 25 ohm with 20 pF, B1 halved, and 5 kohm before B1. Records of bench tx at tt: 4.99 mVpp
-   (5.48 mVpp at V_CON low).
+4. **34 mVpp of clock background at ANT.** Cause: the whole chip moved 86 mVpp against the board's ground on
+   each CLK edge, and ANT follows the chip's rails through the driver's coupling capacitor. The charge came from
+   pins driven from the board and returned through the bond wires. The transmission gate coupled each edge into
+   VN and VP, and the CLK pin's current charged B1. The buffers' edge current also stepped the on-chip rail by
+   17.7 mV. Fix in numir_impgen: VN and VP filtered on chip (10 kohm, 2 pF), a local rail VDDI behind 50 ohm
+   with 20 pF (25 ohm left 10.9 mVpp at fast_cold in a probe), B1 halved, and 5 kohm before B1. Records of bench tx at VN = VDD: 4.03 mVpp at tt (V_CON high), 2.90-7.16 mVpp at the other corners
+   (doc/blocks/impgen.md, section 4).
 5. **The trim's wide end spread 89-221 ps over the corners** because the gate ran near its threshold at
    VN_MIN = 0.73 V. Fix: an always-on pass (8 um NMOS and PMOS) beside the gate sets the widest impulse, and
-   VN_MIN = 0.5 V, where the gate is off at every corner: 91-167 ps.
+   VN_MIN = 0.5 V, where the gate is off at every corner: 93-172 ps.
 6. **A larger delay inverter narrowed the impulse but lost its peak.** With L1 at 44/88 um and the first cut's
    output stage, the narrowest impulse fell to 44 ps at slow_cold with a peak of 0.734 V, under 0.8 VDD. Cause:
    the output inverter's edges into the shaper's input set the floor. Fix: the NAND3 and the output stage 1.75
-   times larger, L1 2.4 times and B2 twice the first cut: 53 ps at slow_hot and 49 ps at slow_cold with a peak
-   of 0.97 V. A larger L1 (2.8 times) gave 45 ps at slow_cold with 0.875 V and was not taken, so the narrow
+   times larger, L1 2.4 times and B2 twice the first cut: 54 ps at slow_hot and 50 ps at slow_cold with a peak
+   of 0.95 V. A larger L1 (2.8 times) gave 45 ps at slow_cold with 0.875 V and was not taken, so the narrow
    end stays above the 40 ps aimed at.
+7. **A zero after a one left a blip at IMP.** In the records at slow_cold the background at ANT was still
+   9.5 mVpp, all of it in the zeros that follow a one (42 mVpp at IMP). Cause: after a one the NAND3's stack node
+   S2 stays at VSS, and the next rising edge, with DQ low, turns on MA1 and MA2 and shares that node with ND. The
+   bench impgen and the probes drove DQ from the board and did not show it. Fix: a 2 um PMOS (MA7) charges S2
+   while DQ is low: 4.9 mVpp at slow_cold.

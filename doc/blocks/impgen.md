@@ -53,6 +53,7 @@ The table below lists every device. All MOS are sg13_lv with l = 0.13 um and 2 u
 | MA3 (DQ) | 132 um (66) | bottom, static input (steady 1 ns around each rising edge), widest |
 | MA4 (CKDN PMOS) | 104 um (52) | ends the impulse by pulling ND up |
 | MA5 / MA6 (CK, DQ PMOS) | 4 / 4 um (2 / 2) | act only on the falling CLK edge and while DQ is low; small to unload CKB and DQ |
+| MA7 (DQ PMOS on S2) | 2 um (1) | charges the stack node S2 while DQ is low, so that the next rising edge has no charge to share with ND (section 4) |
 | MOP / MON | 84 / 76 um (42 / 38) | drive the shaper input; 1.75 times the first cut, so that the narrowest impulse still peaks at 0.84 VDD at slow_cold; the NMOS is skewed strong for a fast trailing edge |
 | RF | rsil 2 x 14.2 um, about 50 ohm | with CF a 1 ns filter; about 30 mV of drop at 0.6 mA |
 | CF | cap_cmim 115.5 x 115.5 um, 20 pF | supplies each edge's charge beside the buffers; its droop is the same every period |
@@ -83,11 +84,11 @@ narrowest one, and the rise and fall times are 10-90 % at code 3.
 
 | Corner | FWHM range ps | monotonic | min peak V (of VDD) | current mA | spur mV | rise / fall ps |
 |---|---|---|---|---|---|---|
-| tt | 40.6-123 | 1 | 1.099 (0.92) | 0.60 | 0.63 | 24.2 / 16.9 |
+| tt | 40.6-123 | 1 | 1.099 (0.92) | 0.60 | 0.64 | 24.2 / 16.9 |
 | slow_hot | 54.0-171 | 1 | 0.993 (0.87) | 0.53 | 0.61 | 34.7 / 23.1 |
-| slow_cold | 49.5-172 | 1 | 0.953 (0.84) | 0.52 | 0.61 | 39.8 / 21.2 |
+| slow_cold | 49.5-172 | 1 | 0.953 (0.84) | 0.52 | 0.56 | 39.8 / 21.2 |
 | fast_cold | 31.3-92.8 | 1 | 1.175 (0.93) | 0.69 | 0.65 | 17.6 / 12.6 |
-| fast_hot | 36.3-95.6 | 1 | 1.144 (0.91) | 0.78 | 0.68 | 19.4 / 15.3 |
+| fast_hot | 36.3-95.6 | 1 | 1.144 (0.91) | 0.78 | 0.69 | 19.4 / 15.3 |
 
 Against the block's budget (shared/architecture.md, "Blocks"), the middle code gives 67 ps at tt, the peak is at or
 above 0.84 VDD at every corner and code, the current is at most 0.8 mA of 1.5 mA, and the width falls
@@ -104,34 +105,48 @@ bench tx on the third-cut chain, which was not run here (section 6).
 ## 4. Supply and feedthrough
 
 The clock-aligned background at ANT (tx.feedthrough_mv, the mean of the record's zero-bit periods) was 34.1 mVpp
-at tt in the second cut. A probe deck of numir_analog with DQ held low and CLK running (build/probe, tt) showed the
-cause. With ideal supplies in place of the package the background at ANT fell to 0.84 mVpp, and with the impulse
-generator alone on its own ideal supply it fell to 0.88 mVpp, so the path runs through numir_impgen's supply
-current and the bond wires. Its rail across the chip (VDD - VSS) moved 17.7 mVpp, but the whole chip moved
-86 mVpp against the board's ground, and ANT, which the driver holds against the chip's rails, follows that common
-movement through the 6 pF coupling capacitor. The table below lists the probe runs that split the common movement
-into its sources.
+at tt in the second cut, against a budget of 10 mVpp at every corner. Probe decks outside the project (numir_analog
+with DQ held low and CLK running, through bench/package.spice) showed the cause. With ideal supplies in place of
+the package the background at ANT fell to 0.84 mVpp, and with the impulse generator alone on its own ideal supply
+it fell to 0.88 mVpp, so the path runs through numir_impgen's supply current and the bond wires. The rail across
+the chip (VDD - VSS) moved 17.7 mVpp, but the whole chip moved 86 mVpp against the board's ground, and ANT, which
+the driver holds against the chip's rails, follows that common movement through the 6 pF coupling capacitor. The
+table below lists the probe runs that split it into its sources.
 
-| Probe (tt, DQ low) | chip against board mVpp | ANT mVpp |
+| Probe (DQ low) | chip against board mVpp | ANT mVpp |
 |---|---|---|
-| second cut | 86 | 34.8 |
-| local rail (RF, CF) only | 83 | 33.3 |
-| VN, VP filtered only | 26 | 23.7 |
-| local rail and VN, VP filtered | 27 | 9.6 |
-| and B1 halved | 16 | 5.5 |
-| and CLK source referred to the chip's VSS (bench only, for comparison) | 6 | 2.4 |
+| tt, second cut | 86 | 34.8 |
+| tt, local rail (RF 50 ohm, CF) only | 83 | 33.3 |
+| tt, VN and VP filtered only | 26 | 23.7 |
+| tt, local rail and VN, VP filtered | 27 | 9.6 |
+| tt, and B1 halved | 16 | 5.5 |
+| tt, and the CLK source referred to the chip's VSS (for comparison only) | 6 | 2.4 |
+| fast_cold, final sizes with RF 25 ohm | 7 | 10.9 |
+| fast_cold, final sizes with RF 50 ohm | 7 | 6.0 |
 
-The edge current of the buffers (about 0.9 pF of switched gate and drain) first stepped the on-chip rail through
-the 60 pF of decoupling, and CF with RF now supplies it locally. The larger part was common mode, which is charge
-entering the chip through pins driven from the board and returning through the bond wires. The gate of the
-transmission gate couples each DL1 and CKDN edge into VN and VP, which the bench drives from the board's ground,
-and the CLK pin's current charges B1's gate. The trim filters keep the first on chip, and the halved B1 behind RCK
-reduces and spreads the second.
+Three paths were found. The largest was common mode, charge entering the chip through pins driven from the board
+and returning through the bond wires. The transmission gate couples each DL1 and CKDN edge into VN and VP, which
+the bench drives from the board's ground, and the CLK pin's current charges B1's gate. The trim filters keep the
+first on chip, and the halved B1 behind RCK reduces and spreads the second. The second path is the buffers' edge
+current (about 1 pF of switched gate and drain), which stepped the on-chip rail through the 60 pF of decoupling
+and which dominates at fast_cold. CF supplies it beside the buffers, and RF sets how slowly the package refills CF.
+The third path depends on the data and appeared only in the records, where numir_ctrl drives DQ. After a one, the
+stack node S2 is left at VSS, and in the next period, with DQ low, the rising edge turns on MA1 and MA2 and shares
+S2's charge with ND. IMP then showed a blip of 42 mVpp in each zero that follows a one, and the background at ANT
+reached 9.5 mVpp at slow_cold. MA7 charges S2 while DQ is low (4.9 mVpp).
 
-In bench tx's 10-bit records at VN = VDD (the netlists of the run, the trim left out because the slot refuses the
-second-cut pulse, section 6), the background at tt was 9.35 mVpp with the local rail, the trim filters and the
-halved B1, 10.2 mVpp once the stages were enlarged for the narrow end, and 4.99 mVpp (5.48 mVpp at V_CON
-low) with RCK added. The other corners are in section 6.
+The next table gives the background in bench tx's 10-bit records 1111101001 with the final netlist. The records
+were made by bench tx's own deck, simulate and clean procedures at VN = VDD, run by hand, because the whole bench
+stops in the trim on the second-cut chain (section 6). The second cut's figures come from its tx run at tt
+(trim_at_limit = 1, VN = VDD) and from a record made the same way at fast_hot.
+
+| Corner | second cut, V_CON high / low mVpp | final, V_CON high / low mVpp |
+|---|---|---|
+| tt | 34.1 / 31.5 | 4.03 / 4.65 |
+| slow_hot | not run | 2.90 / 2.86 |
+| slow_cold | not run | SLOWCOLD |
+| fast_cold | not run | 7.16 / 6.21 |
+| fast_hot | 46.4 / 46.2 | 4.71 / 4.44 |
 
 ## 5. Bench
 
@@ -149,16 +164,16 @@ measures the third impulse (11 ns edge). It prints for each code `vn_v_k`, `fwhm
 
 - Bench tx was not run to its end on this block. With the 2.4 ns slot (meas/numir_meas.tcl) the trim refuses the
   second-cut chain's pulse, whose slow tail leaves the slot's ends 0.55-1.0 % of the peak apart, so neither the
-  trim's bracketing nor feedthrough_mv of a whole tx run is shown. The figures in section 4 come from the records
-  run by hand through bench tx's own procedures.
-- Records at fast_hot, fast_cold, slow_hot and slow_cold: see the design notes, "Third cut: measurement and
-  impulse".
+  trim's bracketing (tx.trim_at_limit) nor tx.feedthrough_mv of a whole run is shown. The records in section 4
+  show the background only.
+- The records at slow_hot, fast_cold and fast_hot count 7 bit errors at V_CON high (ones under 200 mVpp), as the
+  second-cut chain did at those corners, and so do slow_hot and fast_hot at V_CON low.
 - Not run: mismatch samples, the block with the real shaper as its load (bench impgen uses the stand-in above),
   and any layout or extraction. CF (20 pF, 13,300 um2) is the block's largest device.
 
 ## 7. Interfaces to the other blocks
 
-- Input loads: CLK about 27 fF behind 5 kohm; DQ 136 um of gate (about 0.19 pF), which numir_ctrl's DQ driver has
+- Input loads: CLK about 27 fF behind 5 kohm; DQ 138 um of gate (about 0.19 pF), which numir_ctrl's DQ driver has
   2.5 ns to charge; VN and VP 10 kohm into 2 pF each (static).
 - Supply: the block draws its current through RF, so VDDI sits about 25-40 mV under VDD at 0.5-0.8 mA.
 - IMP drives the shaper's first series capacitor directly. The wire load on IMP belongs to cells/numir_tx.spice.
