@@ -380,8 +380,9 @@ them; G3's 15.7 dB/octave is that of a small gate swing with a large 2 GHz line 
    pins driven from the board and returned through the bond wires. The transmission gate coupled each edge into
    VN and VP, and the CLK pin's current charged B1. The buffers' edge current also stepped the on-chip rail by
    17.7 mV. Fix in numir_impgen: VN and VP filtered on chip (10 kohm, 2 pF), a local rail VDDI behind 50 ohm
-   with 20 pF (25 ohm left 10.9 mVpp at fast_cold in a probe), B1 halved, and 5 kohm before B1. Records of bench tx at VN = VDD: 4.03 mVpp at tt (V_CON high), 2.90-7.16 mVpp at the other corners
-   (doc/blocks/impgen.md, section 4).
+   with 20 pF (25 ohm left 10.9 mVpp at fast_cold in a probe), B1 halved, and 5 kohm before B1. Records of
+   bench tx at VN = VDD, with the fix of note 7: 4.00 mVpp at tt (V_CON high), 2.91-7.19 mVpp at the other
+   corners (doc/blocks/impgen.md, section 4).
 5. **The trim's wide end spread 89-221 ps over the corners** because the gate ran near its threshold at
    VN_MIN = 0.73 V. Fix: an always-on pass (8 um NMOS and PMOS) beside the gate sets the widest impulse, and
    VN_MIN = 0.5 V, where the gate is off at every corner: 93-172 ps.

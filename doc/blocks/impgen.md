@@ -142,11 +142,11 @@ stops in the trim on the second-cut chain (section 6). The second cut's figures 
 
 | Corner | second cut, V_CON high / low mVpp | final, V_CON high / low mVpp |
 |---|---|---|
-| tt | 34.1 / 31.5 | 4.03 / 4.65 |
-| slow_hot | not run | 2.90 / 2.86 |
-| slow_cold | not run | SLOWCOLD |
-| fast_cold | not run | 7.16 / 6.21 |
-| fast_hot | 46.4 / 46.2 | 4.71 / 4.44 |
+| tt | 34.1 / 31.5 | 4.00 / 4.06 |
+| slow_hot | not run | 2.91 / 2.87 |
+| slow_cold | not run | 4.90 / 4.63 |
+| fast_cold | not run | 7.19 / 4.96 |
+| fast_hot | 46.4 / 46.2 | 4.73 / 4.44 |
 
 ## 5. Bench
 
@@ -163,7 +163,9 @@ measures the third impulse (11 ns edge). It prints for each code `vn_v_k`, `fwhm
 ## 6. Open points
 
 - Bench tx was not run to its end on this block. With the 2.4 ns slot (meas/numir_meas.tcl) the trim refuses the
-  second-cut chain's pulse, whose slow tail leaves the slot's ends 0.55-1.0 % of the peak apart, so neither the
+  second-cut chain's pulse (`signoff sim signoff/numir.toml tx --corner tt --samples 0`, run folder
+  build/signoff/tx_final_tt, stopped in its second trial run with the slot's ends 1.00 % of the peak apart). The
+  slow tail of that pulse leaves the ends 0.55-1.0 % of the peak apart, so neither the
   trim's bracketing (tx.trim_at_limit) nor tx.feedthrough_mv of a whole run is shown. The records in section 4
   show the background only.
 - The records at slow_hot, fast_cold and fast_hot count 7 bit errors at V_CON high (ones under 200 mVpp), as the
