@@ -95,7 +95,8 @@ proc ::numir::tx::deck {tag bits vcon vn {logic 1}} {
     set dir [env SIGNOFF_DIR]
     set vdd [env SIGNOFF_VDD]
     set nb [string length $bits]
-    set tstop [expr {$t_first + ($nb - 1) * $t_bit + 3.2e-9}]
+    # the last pulse's centroid lies up to about 1 ns after its edge, and its slot reaches 2.5 ns beyond
+    set tstop [expr {$t_first + ($nb - 1) * $t_bit + 4.0e-9}]
     set i_from [expr {$t_first - 0.5e-9}]
     set i_to [expr {$t_first + 5 * $t_bit - 0.5e-9}]
     set deck [file join $dir $tag.sp]

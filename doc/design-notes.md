@@ -358,23 +358,23 @@ them; G3's 15.7 dB/octave is that of a small gate swing with a large 2 GHz line 
 ## Third cut: measurement and impulse (meas/numir_meas.tcl, doc/blocks/impgen.md)
 
 1. **The 5 ns slot held the falling CLK edge** about 2.1 ns after the centroid, where the feedthrough depends on
-   the data, and bench tx refused the fast_hot pulse (ends 1.42 % of the peak apart). Fix: a slot of 2.4 ns
-   centred on the centroid (baseline windows of 0.5 ns, 0.7 ns from it), which ends before the falling edge.
-   Bench tx passes the edge's time to the slot, which refuses a slot that reaches it (tests/tx.test
-   `slot-before-falling-edge`).
+   the data, and bench tx refused the fast_hot pulse (ends 1.42 % of the peak apart). Fix tried: a slot of 2.4 ns
+   centred on the centroid (baseline windows of 0.5 ns, 0.7 ns from it), ending before the falling edge, which
+   bench tx passed to the slot as a limit. It refuses the second cut's pulse (note 3), so the product keeps the
+   5 ns slot, and the clock background is removed at its cause instead (notes 4 and 7).
 2. **The 2 GHz bound let a step inside a baseline window through.** A step late in the last window moves that
    window's mean by only a fraction of its height, so the end difference understated the step, and the bound
    counted only an upward move. Fix: the bound puts the whole end difference on a step at every sample in turn,
    with the height that gives that difference, and takes the larger of the two directions at 2 GHz and at the
    peak. A linear drift leaves nothing behind the line baseline. e2g_suppression refuses a slot whose bound
-   exceeds 0.5 dB (tests/meas.test `step-drift-any-place`, `step-in-window`). In the 2.4 ns slot a step of 0.3 %
-   of the peak moved the 2 GHz reading of a fifth- or sixth-order pulse at 6.3 GHz by up to 0.9 dB, and the
+   exceeds 0.5 dB (tests/meas.test `step-drift-any-place`, `step-in-window`, written for the 5 ns slot). In the
+   2.4 ns slot a step of 0.3 % of the peak moved the 2 GHz reading of a fifth- or sixth-order pulse at 6.3 GHz by up to 0.9 dB, and the
    bound then passes only end differences under about 0.02-0.04 % of the peak.
 3. **The 2.4 ns slot refuses the second-cut pulse.** At tt its ANT pulse leaves a tail of 1.3-1.8 mV from
    0.7 ns to beyond 1.2 ns after the centroid, so the slot's ends lie 0.51 % (V_CON high) to 1.0 % (the trim's
    wide end) of the peak apart, and the trim stops at its second run. Cause: a slow settling of the chain after
-   each pulse, which the zero-bit background does not hold. Not mended here; the chain of the third cut must
-   settle within 0.7 ns of the centroid.
+   each pulse, which the zero-bit background does not hold. Not mended: the 5 ns slot stays until the chain
+   settles within 0.7 ns of the centroid (signoff/pending: judged_slot).
 4. **34 mVpp of clock background at ANT.** Cause: the whole chip moved 86 mVpp against the board's ground on
    each CLK edge, and ANT follows the chip's rails through the driver's coupling capacitor. The charge came from
    pins driven from the board and returned through the bond wires. The transmission gate coupled each edge into
