@@ -422,8 +422,10 @@ proc ::numir::tx::run {} {
             lappend missing "$k: [dict get $mh band_error]"
         }
     }
+    # A 2 GHz reading that the slot's ends could move by more than 0.5 dB is refused. Its row then has no value
+    # and fails, and the figures that do not rest on it still count.
     if {[catch {::numir::meas::e2g_suppression $mh $ml} e2g]} {
-        lappend missing "e2g_suppression_db: $e2g"
+        puts "# e2g_suppression_db not printed: $e2g"
     } else {
         dict set out e2g_suppression_db $e2g
     }
