@@ -181,9 +181,10 @@ The second table holds the findings of the second review and its two cases.
    * - R26
      - a step or drift that the end rule accepts moved the 2 GHz figure by 1.6 dB
      - high
-     - Line baseline through both end windows (a drift leaves nothing); e2g refused when the ends' difference
-       could move the 2 GHz reading by more than 0.5 dB
-     - tests/meas.test ``step-drift-2ghz``
+     - Line baseline through both end windows (a drift leaves nothing); e2g refused when the ends' difference,
+       put on a step at any sample of the slot (inside the end windows too) in the worse direction, could move the
+       2 GHz reading by more than 0.5 dB. A refused reading leaves e2g_suppression_db unprinted and its row fails
+     - tests/meas.test ``step-drift-2ghz``, ``step-drift-any-place``, ``step-in-window``
    * - R27
      - tt: the V_CON-high pulse had a second- or third-order shape
      - high
@@ -243,8 +244,11 @@ signoff/pending.
    * - R32
      - fast_hot: the 5 ns slot holds the falling CLK edge and every tx figure is void; 34 mVpp of background at ANT
      - high
-     - Slot of 2.4 ns centred on the pulse, ending before the falling CLK edge, end windows 0.7 ns from the centroid
-     - tests/meas.test and tests/tx.test slot cases; bench tx at fast_hot; ``tx.feedthrough_mv``
+     - *open* for the slot. A 2.4 ns slot ending before the falling CLK edge was built and refuses the second cut's
+       pulse at tt (its tail leaves the ends 0.51-1.0% of the peak apart), so the 5 ns slot stays. The background is
+       removed at its cause in numir_impgen (filtered VN and VP, a local rail for the CLK buffers, the AND3's stack
+       node charged while DQ is low): 34 to 4.0 mVpp at tt, and the fast_hot pulse gives figures
+     - ``tx.feedthrough_mv`` at every corner; bench tx at fast_hot
    * - R33
      - fast_cold: the pulse current returns through the bond wires (model 19.3% off)
      - medium
@@ -265,8 +269,10 @@ signoff/pending.
    * - R36
      - slow_hot: the trim's 40 ps end cannot centre the peak
      - medium
-     - *open* while the chain peaks under 6.3 GHz
-     - ``tx.trim_at_limit`` at every corner
+     - *open*. The trim now spans 40.6-123 ps at tt and 54-171 ps at slow_hot (an always-on pass beside the gate
+       sets the wide end, VN_MIN 0.5 V), but the second cut's chain peaks under 6.3 GHz at the narrow end, so the
+       trim still stops there
+     - bench impgen at every corner; ``tx.trim_at_limit`` at every corner
    * - R37
      - fast_cold: gain that tracks gm spreads 4-8 times over the corners
      - medium
