@@ -83,6 +83,9 @@ proc ::numir::tx::deck_head {f title} {
     puts $f ".include [env SIGNOFF_NETLIST]"
     puts $f ".include $root/cells/numir_tx.spice"
     puts $f ".include $root/bench/package.spice"
+    # The operating point starts from gmin stepping: the direct Newton step met a singular pivot on nets of the
+    # extracted shaper at some corners and samples, which gmin stepping then resolved.
+    puts $f ".option noopiter"
     puts $f "Vdd vdd_board 0 [env SIGNOFF_VDD]"
     puts $f "Xpkg vdd_board 0 vdd vss numir_package"
 }

@@ -76,7 +76,7 @@ module numir_tx_record_tb;
             // ANT is read half a step after the model's update, so that the sample of time t is the value at t
             begin
                 #0.5;
-                for (int t = 0; t <= FIRST_EDGE_PS - 40 + (bits.len() - 1) * PERIOD_PS + 3200; t++) begin
+                for (int t = 0; t <= FIRST_EDGE_PS - 40 + (bits.len() - 1) * PERIOD_PS + 4000; t++) begin
                     $fwrite(fd, "%.6e %.9e\n", t * 1.0e-12, ANT);
                     #1;
                 end
