@@ -352,4 +352,6 @@ with the whole ``signoff run`` of both configurations and the measurement tests 
      - 23.6 minutes
 
 The plan's 6 minutes for one long bench inside a whole run is missed (signoff/pending: tx_runtime); the whole
-run stays under 30 minutes.
+run stays under 30 minutes. In the run of commit 41b1a3f (the same command and machine) bench tx took 7.7-8.1
+minutes at the five corners and 6.3-8.1 minutes over the mismatch samples, the spec group of
+``signoff run signoff/numir.toml`` 17.5 minutes, and the whole ``.ci/run`` 19.5 minutes.
