@@ -293,7 +293,7 @@ proc ::numir::tx::swings {tag j} {
 }
 
 # The 2-4 GHz slope of each swing node's spectrum over the judged pulse's slot, in dB per octave:
-# each node less the line through its end windows, as the slot's own baseline. A drain pole or a divider in the
+# each node less the line through its end windows, as the slot's baseline. A drain pole or a divider in the
 # band shows as a slope lost between a gate and the next drain.
 proc ::numir::tx::node_slopes {tag pulse} {
     variable swing_nodes
@@ -307,16 +307,7 @@ proc ::numir::tx::node_slopes {tag pulse} {
     foreach {name net} $swing_nodes {
         lassign [::numir::meas::read_wave $file $col] ts vs
         set x [::numir::meas::resample $ts $vs $t0 $dt $n]
-        set b1 0.0; set b2 0.0
-        foreach v [lrange $x 0 [expr {$ne - 1}]] { set b1 [expr {$b1 + $v / $ne}] }
-        foreach v [lrange $x end-[expr {$ne - 1}] end] { set b2 [expr {$b2 + $v / $ne}] }
-        set ka [expr {($ne - 1) / 2.0}]; set kb [expr {$n - 1 - $ka}]
-        set y {}
-        set k 0
-        foreach v $x {
-            lappend y [expr {$v - $b1 - ($b2 - $b1) * ($k - $ka) / ($kb - $ka)}]
-            incr k
-        }
+        set y [dict get [::numir::meas::detrend $x $ne] y]
         set m2 [::numir::meas::dft_mag2 $y $dt 2e9]
         set m4 [::numir::meas::dft_mag2 $y $dt 4e9]
         if {$m2 <= 0.0 || $m4 <= 0.0} { error "tx: no 2 or 4 GHz content at $net in $tag" }

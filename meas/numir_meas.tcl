@@ -90,6 +90,25 @@ proc ::numir::meas::centroid {ts vs t0 t1} {
     return [expr {$et / $e}]
 }
 
+# Samples x less the line through the means of their first and last ne samples, which removes a linear drift
+# exactly: a dict with y, b1 and b2 (the two means), ka and kb (the windows' centre indices).
+proc ::numir::meas::detrend {x ne} {
+    set n [llength $x]
+    set b1 0.0; set b2 0.0
+    foreach v [lrange $x 0 [expr {$ne - 1}]] { set b1 [expr {$b1 + $v}] }
+    foreach v [lrange $x end-[expr {$ne - 1}] end] { set b2 [expr {$b2 + $v}] }
+    set b1 [expr {$b1 / $ne}]; set b2 [expr {$b2 / $ne}]
+    set ka [expr {($ne - 1) / 2.0}]
+    set kb [expr {$n - 1 - $ka}]
+    set y {}
+    set k 0
+    foreach v $x {
+        lappend y [expr {$v - $b1 - ($b2 - $b1) * ($k - $ka) / ($kb - $ka)}]
+        incr k
+    }
+    return [dict create y $y b1 $b1 b2 $b2 ka $ka kb $kb]
+}
+
 # The slot of the pulse inside the search window [w0, w1]: a dict with t0, dt, x (baseline removed), baseline,
 # centroid, ends, ka and kb. The centroid is found in the window and refined twice in the slot.
 proc ::numir::meas::slot {wave w0 w1} {
@@ -114,24 +133,11 @@ proc ::numir::meas::slot {wave w0 w1} {
     set n [expr {int(round($slot_s / $step_s)) + 1}]
     set x [resample $ts $vs $t0 $step_s $n]
     set ne [expr {int(round($edge_s / $step_s))}]
-    set b1 0.0; set b2 0.0
-    foreach v [lrange $x 0 [expr {$ne - 1}]] { set b1 [expr {$b1 + $v}] }
-    foreach v [lrange $x end-[expr {$ne - 1}] end] { set b2 [expr {$b2 + $v}] }
-    set b1 [expr {$b1 / $ne}]; set b2 [expr {$b2 / $ne}]
+    set line [detrend $x $ne]
+    dict with line {}
     set base [expr {($b1 + $b2) / 2}]
-
-    # The baseline is the line through both window means, which removes a linear drift exactly.
-    set ka [expr {($ne - 1) / 2.0}]
-    set kb [expr {$n - 1 - $ka}]
-    set y {}
     set peak 0.0
-    set k 0
-    foreach v $x {
-        set d [expr {$v - $b1 - ($b2 - $b1) * ($k - $ka) / ($kb - $ka)}]
-        lappend y $d
-        if {abs($d) > $peak} { set peak [expr {abs($d)}] }
-        incr k
-    }
+    foreach d $y { if {abs($d) > $peak} { set peak [expr {abs($d)}] } }
     if {$peak <= 0.0} { error "numir_meas: flat slot, no pulse" }
     foreach bx [list $b1 $b2] {
         if {abs($bx - $base) > $end_tol * $peak} {
