@@ -302,18 +302,25 @@ R_d counted, the lower root of s Cs R / (1 + s[R(Cs + Cin) + R_d Cs] + s^2 R_d R
 ## Third cut: the chain on this kit
 
 The second cut peaks at 4.9 GHz at tt with a fitted order of 3 and f_low 2.45 GHz. The node slopes of bench tx at
-tt (2-4 GHz, dB per octave, second cut, drawn shaper extracted) show where the orders go:
+tt (2-4 GHz, dB per octave, second cut, drawn shaper extracted) are given below, first with the landed
+numir_impgen (34 mVpp of clock background at ANT) and then with the impulse generator of this cut (4.0 mVpp,
+clean-clone run of 41b1a3f).
 
 | Node | G1 | D1 | G2 | D2 | G3 | D3 | G4 | D4 | SH | ANT |
 |---|---|---|---|---|---|---|---|---|---|---|
-| V_CON high | 4.2 | 2.3 | 5.7 | 2.5 | 15.7 | 8.3 | 10.2 | 9.8 | 12.2 | 4.8 |
-| V_CON low | 3.5 | 2.8 | 6.6 | 3.1 | 15.9 | 8.5 | 9.8 | 11.7 | 13.4 | 8.6 |
+| V_CON high, 34 mVpp background | 4.2 | 2.3 | 5.7 | 2.5 | 15.7 | 8.3 | 10.2 | 9.8 | 12.2 | 4.8 |
+| V_CON low, 34 mVpp background | 3.5 | 2.8 | 6.6 | 3.1 | 15.9 | 8.5 | 9.8 | 11.7 | 13.4 | 8.6 |
+| V_CON high, 4.0 mVpp background | 4.2 | 2.2 | 7.8 | 3.9 | 3.6 | 10.8 | 20.4 | 10.0 | 6.3 | 19.4 |
+| V_CON low, 4.0 mVpp background | 3.5 | 2.6 | 9.3 | 3.9 | 1.4 | 10.1 | 20.8 | 8.4 | 5.3 | 17.6 |
 
-The slopes are read on the raw nodes over the judged slot, so the clock feedthrough (34 mVpp at ANT) is part of
-them; G3's 15.7 dB/octave is that of a small gate swing with a large 2 GHz line removed.
+The slopes are read on the raw nodes over the judged slot, against the board's ground, with no background
+removed. The chip's ground bounce and the clock's coupling are therefore part of them, and the small gate and SH
+swings are the most affected: G3, G4, SH and ANT moved by 10-15 dB/octave between the two runs while the pulse at
+ANT stayed of order 3. Only the loss between each gate and its own drain (2-4 dB/octave at A1 and A2 in both runs)
+is read from these tables with some confidence.
 
-1. **The second cut lost orders in the driver and in the drains.** A1 and A2 lose 2-3 dB/octave between gate and
-   drain, and ANT has 7 dB/octave less than SH. Cause: drain poles of 4.6-10.3 GHz (table before), dividers of
+1. **The second cut lost orders in the driver and in the drains.** A1 and A2 lose 2-4 dB/octave between gate and
+   drain, and the driver's gain at 2 GHz is 3.7 dB above its gain at 6.5 GHz (bench shaper_ac, tt). Cause: drain poles of 4.6-10.3 GHz (table before), dividers of
    0.39-0.66 that the chain bought back with gain, and a driver of six stages, each one pole with a 1.2-2.5 GHz
    gate high-pass. Fix tried: the third cut of the plan (a three-stage driver with its input as a sixth
    differentiator, dividers of 0.7-0.85, rppd drain resistance, V_CON switching a PMOS load between a closed
