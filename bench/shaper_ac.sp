@@ -33,6 +33,13 @@ CL_low ant_low 0 200f
 Iimp_high vssc_high xahigh.imp dc 0 ac 1m
 Iimp_low vssc_low xalow.imp dc 0 ac 1m
 
+* idle numir_impgen alone: its output impedance Zs turns the injected current into the source's open-circuit
+* voltage I Zs, the drive of the input section
+Vdd_src vdd_src 0 {vdd}
+Xpkg_src vdd_src 0 vddc_src vssc_src numir_package
+Ximp_src vssc_src vssc_src vddc_src vssc_src imp_src vddc_src vssc_src numir_impgen
+Iimp_src vssc_src imp_src dc 0 ac 1m
+
 .control
 set num_threads=1
 ac dec 200 1e8 1e11
@@ -110,6 +117,50 @@ foreach sfx high low
   echo "driver_gain_2g_db_$sfx = $&gd2"
   echo "driver_gain_6g5_db_$sfx = $&gd65"
   echo "driver_gain_10g_db_$sfx = $&gd10"
+
+* in-place transfer of each stage: the input section (G1 over the source's open-circuit voltage), each amplifier
+* with the section after it (G_k+1 over G_k, G5 = SH) and the driver (ANT over SH); pass at 6.5 GHz, rise from
+* 3.25 to 6.5 GHz, and the largest gain from 6.5 to 20 GHz over the 6.5 GHz value with its frequency
+  let zs = v(imp_src) - v(vssc_src)
+  let t0 = g1/zs
+  let t1 = g2/g1
+  let t2 = g3/g2
+  let t3 = g4/g3
+  let t4 = g5/g4
+  let t5 = v(ant_$sfx)/n5
+  foreach k 0 1 2 3 4 5
+    let tm = mag(t$k)
+    let lf = log10(fr)
+    let i65 = 200*log10(6.5e9/fr[0])
+    let j65 = floor(i65)
+    let p65 = tm[j65] + (tm[j65+1] - tm[j65])*(log10(6.5e9) - lf[j65])/(lf[j65+1] - lf[j65])
+    let i32 = 200*log10(3.25e9/fr[0])
+    let j32 = floor(i32)
+    let p32 = tm[j32] + (tm[j32+1] - tm[j32])*(log10(3.25e9) - lf[j32])/(lf[j32+1] - lf[j32])
+    let rs = p65/p32
+    let mx = p65
+    let fx = 6.5
+    let j = j65 + 1
+    while fr[j] <= 20e9
+      if tm[j] > mx
+        let mx = tm[j]
+        let fx = fr[j]/1e9
+      end
+      let j = j + 1
+    end
+    let pkdb = 20*log10(mx/p65)
+    if $k = 5
+      echo "driver_pass_$sfx = $&p65"
+      echo "driver_rise_$sfx = $&rs"
+      echo "driver_peak_db_$sfx = $&pkdb"
+      echo "driver_peak_ghz_$sfx = $&fx"
+    else
+      echo "stage{$k}_pass_$sfx = $&p65"
+      echo "stage{$k}_rise_$sfx = $&rs"
+      echo "stage{$k}_peak_db_$sfx = $&pkdb"
+      echo "stage{$k}_peak_ghz_$sfx = $&fx"
+    end
+  end
 
 * whole chain, IMP to ANT
   let gc = db(v(ant_$sfx)/n0)
