@@ -5,11 +5,12 @@ NUMIR design review table
 1. Scope
 ========
 
-The plan of the transmitter was reviewed twice before circuit work: once before the first whole circuit
-(findings R1-R10), once after it, on its netlists and block benches (findings R11-R27 and two cases of a
-separate review of the amplitude budget), and once after the second cut landed with the drawn shaper, on the node
-spectra of its transmitter runs (findings R28-R38). The table below gives each failing case, its severity, the fix or the
-reason for none, and the test or run that covers it. Runs are ``signoff sim signoff/numir.toml BENCH --corner C``
+The plan of the transmitter was reviewed four times: once before the first whole circuit (findings R1-R10), once
+after it, on its netlists and block benches (findings R11-R27 and two cases of a separate review of the amplitude
+budget), once after the second cut landed with the drawn shaper, on the node spectra of its transmitter runs
+(findings R28-R38), and once after the third cut was stopped, on a hand model and studies of the kit (findings
+R39-R49). The table below gives each failing case, its severity, the fix or the reason for none, and the test or
+run that covers it. Runs are ``signoff sim signoff/numir.toml BENCH --corner C``
 unless another command is named; every figure is from the schematic unless it says extracted.
 
 Severity: *high* stops a binding row or the sign-off, *medium* hides a fault or weakens a figure, *low* is a
@@ -283,6 +284,91 @@ signoff/pending.
      - high
      - *open*. Confirmed: the three-stage driver gains -6.3 dB at 6.5 GHz at slow_hot; row driver_gain unchanged
      - row driver_gain at every corner
+
+The fourth table holds the findings of the fourth review. Their fixes were built as the fourth cut of the shaper,
+the driver and the impulse generator and run. None of them is in the product, since each meets fewer rows than
+the second cut with the rest of the chain (doc/design-notes.md, "Fourth cut: the chain on this kit" and "Fourth
+cut: numir_impgen").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - R39
+     - the third cut's stage sweep under-reported the kit two to eight times, and the cut was stopped on it
+     - high
+     - Each stage is measured in place: bench shaper_ac prints the pass at 6.5 GHz, the rise from 3.25 GHz and the
+       peaking of the input section, each stage and the driver at both V_CON levels. The second cut's and the fourth
+       cut's tables are in the design notes ("Fourth cut: chain budget"), and the third cut's stop is corrected there
+     - bench shaper_ac ``stage{k}_pass_high``, ``stage{k}_rise_high``, ``stage{k}_peak_db_high`` at five corners
+   * - R40
+     - slow_hot: a plain mirror-loaded stage passes 0.56-0.69 at the rise an order needs
+     - high
+     - *open*. The fourth cut's inductive PMOS loads were built: 0.60-0.71 a stage at slow_hot at rises of 1.40-1.43
+       against 0.80 at 1.48, so ANT reached 80 mVpp at slow_hot on the schematic and the cut is not in the product
+     - design notes, "Fourth cut: the chain on this kit", note 1; bench shaper_ac
+   * - R41
+     - slow_hot: the landed driver falls to 2.0 dB (minimum over 3-8 GHz)
+     - high
+     - *open*. The fourth-cut driver (NBIAS-biased stages, a split-gate inverter with a replica) gains 7.4 dB at 6.5
+       GHz at slow_hot and 4.4 dB over 3-8 GHz, but spreads 7.4-16.6 dB over the corners; with the second-cut shaper
+       it gives 191 mVpp at tt and order 3 (attempt 4), so it is not in the product
+     - bench driver at five corners; row driver_gain
+   * - R42
+     - tt: the high-order mode is the low-gain mode, order 3 at both levels
+     - high
+     - *open*. In the fourth cut V_CON steers each load between an inductive and a plain PMOS, no stage in triode; it
+       fits 6 / 6 at tt and 6 / 4 at slow_hot on the schematic, so the order still does not step at tt
+     - rows order_step, e2g_suppression, amplitude_vcon_low
+   * - R43
+     - the amplitude spans eight times over the corners
+     - medium
+     - *open*. The fourth cut's chain spans 22 dB from fast_hot to slow_cold (IMP to ANT at its peak, bench
+       shaper_ac), as its stages pass 30% less at the fast corners than at slow_hot
+     - bench shaper_ac ``chain_peak_db_high`` at five corners; ``tx.vpp_mv``
+   * - R44
+     - the input section was never measured
+     - medium
+     - Printed: the second cut's input section passes 0.24-0.29 at a rise of 1.48-1.60 against the 0.5 of the budget
+       (C1 of 24 fF); the fourth cut's 115 fF C1 gave 0.41-0.52
+     - bench shaper_ac ``stage0_pass_high``, ``stage0_rise_high``
+   * - R45
+     - tt: the draft's floors fit order 4
+     - high
+     - *open*. On the schematic the fourth cut fits order 5-6 at tt and order 4-6 at slow_hot, but at 77-188 mVpp;
+       the second cut fits order 3
+     - rows order_high, order_step; bench shaper_ac ``stage{k}_rise_high``
+   * - R46
+     - an inductive load diode-connected through R_g pins the drain, and V_CON cannot reach triode
+     - high
+     - Built in the fourth cut: the load gate is biased through 20 kohm and tied to its drain by R_g and a 300 fF
+       cap_cmim; its DC bench printed every amplifier at least 0.18 V over Vdsat at both levels and every corner. The
+       fourth cut is not in the product, so its bench is not either
+     - the fourth cut's DC sweep (design notes, "Fourth cut: chain budget")
+   * - R47
+     - slow_hot: the impulse was only guaranteed at 0.8 VDD
+     - medium
+     - *open*. The fourth-cut numir_impgen gives at least 0.976 V on the shaper's input at slow_hot at every code,
+       but with the second-cut chain its narrower end lost function_tt and e2g at tt, so it is not in the product;
+       the second-cut block gives 0.95 V at its narrow end at slow_hot
+     - bench impgen ``imp_peak_min_v`` at five corners
+   * - R48
+     - the upper end of the swing was not budgeted
+     - medium
+     - *open*. The fourth-cut driver compresses by 1 dB near 300 mVpp at the port at tt and 330 mVpp at fast_cold.
+       The second cut's ANT stays at 381 mVpp or less
+     - ``tx.vpp_mv`` and row psd_peak at every corner
+   * - R49
+     - nothing above 6.5 GHz was bounded: an inductive load's resonance moves with the corner
+     - medium
+     - Printed for every stage. The second cut peaks at most 1.21 dB (stage 1, fast_hot); the fourth cut's second
+       pass holds every stage at 0.99 dB or less
+     - bench shaper_ac ``stage{k}_peak_db_high``, ``stage{k}_peak_ghz_high`` at five corners
 
 3. Crossings
 ============

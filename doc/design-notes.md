@@ -404,3 +404,202 @@ is read from these tables with some confidence.
    S2 stays at VSS, and the next rising edge, with DQ low, turns on MA1 and MA2 and shares that node with ND. The
    bench impgen and the probes drove DQ from the board and did not show it. Fix: a 2 um PMOS (MA7) charges S2
    while DQ is low: 4.9 mVpp at slow_cold.
+
+## Fourth cut: chain budget
+
+Bench shaper_ac now prints, at both V_CON levels, the in-place transfer of the input section, of each amplifier
+with the section after it and of the driver. The input section is read as v(G1) over the open-circuit voltage of
+its source, I Zs, where Zs is the output impedance of a second, idle numir_impgen on its own package. Stage k is
+v(G_k+1)/v(G_k) with G5 = SH, and the driver is ANT over SH. Each is given as its pass at 6.5 GHz, its rise (the
+pass at 6.5 GHz over the pass at 3.25 GHz) and its peaking (the largest gain from 6.5 to 20 GHz over the 6.5 GHz
+value, in dB).
+
+### Before: the landed second cut
+
+The table below is the landed second cut at V_CON high on the schematic (`signoff sim build/dev.toml shaper_ac`
+at each corner, where build/dev.toml is signoff/numir.toml without the shaper's layout key, commit 9845587).
+
+| Figure | tt | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| input section, pass / rise | 0.261 / 1.52 | 0.291 / 1.5 | 0.28 / 1.48 | 0.236 / 1.57 | 0.243 / 1.6 |
+| stage 1 (A1, section 2), pass / rise | 0.632 / 1.32 | 0.699 / 1.19 | 0.803 / 1.18 | 0.486 / 1.47 | 0.416 / 1.49 |
+| stage 2 (A2, section 3), pass / rise | 0.692 / 1.33 | 0.755 / 1.19 | 0.877 / 1.19 | 0.535 / 1.47 | 0.456 / 1.48 |
+| stage 3 (A3, section 4), pass / rise | 0.791 / 1.16 | 0.808 / 1.05 | 0.936 / 1.04 | 0.657 / 1.34 | 0.559 / 1.42 |
+| stage 4 (A4, section 5), pass / rise | 1.16 / 0.955 | 1.2 / 0.865 | 1.41 / 0.868 | 0.926 / 1.01 | 0.796 / 0.939 |
+| stage 1 (A1, section 2), peaking (dB) | 0.355 | 0.0246 | 0.0327 | 1.11 | 1.21 |
+| stage 2 (A2, section 3), peaking (dB) | 0.291 | 0.012 | 0.00594 | 1.03 | 1.12 |
+| stage 3 (A3, section 4), peaking (dB) | 0.0171 | 0 | 0 | 0.419 | 0.495 |
+| stage 4 (A4, section 5), peaking (dB) | 0 | 0 | 0 | 0 | 0 |
+| driver, 2 / 6.5 / 10 GHz (dB) | 16.1 / 12.1 / 5.84 | 9.59 / 4.66 / -2.04 | 18.9 / 13.3 / 6.25 | 20.7 / 17.5 / 11.7 | 12.9 / 9.46 / 3.82 |
+| driver rise | 0.594 | 0.557 | 0.528 | 0.631 | 0.625 |
+| IMP to ANT peak (GHz) | 5.62 | 4.73 | 4.57 | 6.84 | 7 |
+
+With the drawn shaper extracted (`signoff sim signoff/numir.toml shaper_ac`, the same commit) the figures are as
+follows.
+
+| Figure | tt | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| input section, pass / rise | 0.261 / 1.51 | 0.294 / 1.51 | 0.283 / 1.5 | 0.237 / 1.55 | 0.244 / 1.58 |
+| stage 1 (A1, section 2), pass / rise | 0.578 / 1.26 | 0.625 / 1.13 | 0.718 / 1.12 | 0.453 / 1.42 | 0.394 / 1.44 |
+| stage 2 (A2, section 3), pass / rise | 0.631 / 1.27 | 0.676 / 1.13 | 0.784 / 1.13 | 0.497 / 1.43 | 0.43 / 1.43 |
+| stage 3 (A3, section 4), pass / rise | 0.721 / 1.13 | 0.73 / 1.01 | 0.844 / 1.01 | 0.607 / 1.31 | 0.524 / 1.38 |
+| stage 4 (A4, section 5), pass / rise | 1.05 / 0.91 | 1.06 / 0.811 | 1.24 / 0.818 | 0.853 / 0.969 | 0.744 / 0.89 |
+| stage 1 (A1, section 2), peaking (dB) | 0.149 | 0 | 0 | 0.77 | 0.803 |
+| stage 2 (A2, section 3), peaking (dB) | 0.112 | 0 | 0 | 0.71 | 0.745 |
+| stage 3 (A3, section 4), peaking (dB) | 0 | 0 | 0 | 0.272 | 0.306 |
+| stage 4 (A4, section 5), peaking (dB) | 0 | 0 | 0 | 0 | 0 |
+| driver, 2 / 6.5 / 10 GHz (dB) | 16.1 / 12.1 / 5.85 | 9.61 / 4.66 / -2.02 | 18.9 / 13.3 / 6.26 | 20.8 / 17.5 / 11.7 | 13.1 / 9.4 / 3.83 |
+| driver rise | 0.594 | 0.558 | 0.529 | 0.628 | 0.614 |
+| IMP to ANT peak (GHz) | 5.31 | 4.37 | 4.27 | 6.46 | 6.53 |
+
+At V_CON low on the schematic the stages pass more at a lower rise, since the loads leave triode.
+
+| Figure | tt | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| input section, pass / rise | 0.25 / 1.51 | 0.289 / 1.5 | 0.277 / 1.48 | 0.217 / 1.53 | 0.229 / 1.57 |
+| stage 1 (A1, section 2), pass / rise | 0.717 / 1.25 | 0.686 / 1.18 | 0.785 / 1.16 | 0.665 / 1.33 | 0.554 / 1.38 |
+| stage 2 (A2, section 3), pass / rise | 0.785 / 1.26 | 0.741 / 1.18 | 0.858 / 1.17 | 0.737 / 1.36 | 0.607 / 1.39 |
+| stage 3 (A3, section 4), pass / rise | 0.864 / 1.09 | 0.79 / 1.03 | 0.909 / 1.02 | 0.852 / 1.17 | 0.714 / 1.23 |
+| stage 4 (A4, section 5), pass / rise | 1.33 / 0.906 | 1.16 / 0.864 | 1.35 / 0.861 | 1.32 / 0.979 | 1.08 / 0.977 |
+| stage 1 (A1, section 2), peaking (dB) | 0.131 | 0.0147 | 0.0113 | 0.432 | 0.572 |
+| stage 2 (A2, section 3), peaking (dB) | 0.0944 | 0.00612 | 0.000638 | 0.377 | 0.53 |
+| stage 3 (A3, section 4), peaking (dB) | 0 | 0 | 0 | 0.0285 | 0.0773 |
+| stage 4 (A4, section 5), peaking (dB) | 0 | 0 | 0 | 0 | 0 |
+| driver, 2 / 6.5 / 10 GHz (dB) | 16 / 12.1 / 5.84 | 9.58 / 4.66 / -2.04 | 18.9 / 13.3 / 6.26 | 20.3 / 17.5 / 11.7 | 11.8 / 9.47 / 3.9 |
+| driver rise | 0.597 | 0.557 | 0.529 | 0.645 | 0.664 |
+| IMP to ANT peak (GHz) | 5.19 | 4.68 | 4.47 | 5.96 | 6.31 |
+
+Every stage of the second cut rises 0.81-1.49 times over the octave where the budget asks 1.48 at slow_hot, and the
+driver falls to 0.53-0.63 of its 3.25 GHz gain at 6.5 GHz. The driver alone takes about one order away from the pulse.
+
+### The third cut's stop, corrected
+
+The third cut was stopped on the sweep of note 3 above ("Third cut: the chain on this kit"), which found at most
+0.37 and 0.08 a stage at rises of 1.35 and 1.47. That sweep under-reported the kit. On the same grid (a 16 um
+NMOS, R_d of 120-500 ohm, ideal R and C) a study with the kit's models finds 0.80 and 0.65 at tt and 0.70 and 0.57
+at slow_hot, two to eight times more. The third cut's stages were short of the kit, not the other way round: they
+gained 0.5-1.4 with drain poles at 5-8 GHz (table "After: the third cut, not landed"), so each stage's own pole
+cancelled the slope its section gave. Fix: the fourth cut budgets every stage in place (bench shaper_ac,
+stage{k}_pass and stage{k}_rise) against the kit study and extends each amplifier's bandwidth in its load.
+
+### After: the fourth cut, not landed
+
+The fourth cut of the shaper and the driver was built and run, with the fourth-cut numir_impgen. None of them is in the product (note 1 below, and note 7 of "Fourth cut: numir_impgen"). The table is its chain at V_CON high on the schematic
+(`signoff sim build/dev.toml shaper_ac`, shaper of commit 4f0b604, driver of commit 925c282).
+
+| Figure | tt | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| input section, pass / rise | 0.464 / 1.57 | 0.513 / 1.51 | 0.51 / 1.5 | 0.413 / 1.63 | 0.416 / 1.64 |
+| stage 1 (A1, section 2), pass / rise | 0.688 / 1.54 | 0.702 / 1.4 | 0.794 / 1.46 | 0.596 / 1.69 | 0.497 / 1.63 |
+| stage 2 (A2, section 3), pass / rise | 0.659 / 1.57 | 0.675 / 1.44 | 0.764 / 1.51 | 0.569 / 1.69 | 0.477 / 1.63 |
+| stage 3 (A3, section 4), pass / rise | 0.689 / 1.61 | 0.705 / 1.44 | 0.801 / 1.49 | 0.593 / 1.83 | 0.489 / 1.84 |
+| stage 4 (A4, section 5), pass / rise | 0.546 / 1.67 | 0.567 / 1.53 | 0.645 / 1.64 | 0.468 / 1.74 | 0.398 / 1.54 |
+| stage 1 (A1, section 2), peaking (dB) | 0.369 | 0.0756 | 0.113 | 0.999 | 1.04 |
+| stage 2 (A2, section 3), peaking (dB) | 0.492 | 0.132 | 0.184 | 1.2 | 1.18 |
+| stage 3 (A3, section 4), peaking (dB) | 0.482 | 0.119 | 0.165 | 1.24 | 1.35 |
+| stage 4 (A4, section 5), peaking (dB) | 0.676 | 0.218 | 0.325 | 1.46 | 1.22 |
+| driver, 2 / 6.5 / 10 GHz (dB) | 13.4 / 13 / 6.02 | 8.91 / 7.41 / -0.387 | 17.6 / 14.6 / 6.61 | 17.6 / 16.6 / 10.4 | 14.4 / 9.84 / 3.65 |
+| driver rise | 0.673 | 0.558 | 0.557 | 0.801 | 0.799 |
+| IMP to ANT peak (GHz) | 7 | 6.03 | 6.17 | 8.13 | 8.13 |
+| IMP to ANT at its peak (dB) | -8.7 | -12.5 | -1.13 | -10.1 | -23.1 |
+
+At V_CON low the stages pass 0.45-0.77 at rises of 1.23-1.64 on the schematic. With the drawn shaper extracted
+(the redrawn core, 36,291 um2, `signoff sim` of a configuration with its layout key) stages 1-3 pass 0.59-0.62 and
+stage 4 passes 0.51 at tt and at slow_hot, at rises of 1.29-1.38 at slow_hot. A second pass on the shaper's sizes
+(VREF 0.65 VDD, MR 20 um, shorter RND, MPD 4.3 um, R_g of A2 and A3 raised) brought the fast corners' peaking
+under 1 dB and every drain inside 0.46-0.94 V, but left each stage at 0.60-0.71 at slow_hot and ANT at 80 mVpp
+there (bench tx on the schematic with the second-cut driver).
+
+Each stage against its budget (V_CON high, slow_hot, schematic):
+
+| Stage | Budget | Fourth cut | Short by |
+|---|---|---|---|
+| input section | 0.50 at a rise of 1.50 | 0.51 at 1.51 | met |
+| stage 1 | 0.80 at 1.48, peaking 1 dB at every corner | 0.70 at 1.40, peaking up to 1.04 dB (fast_hot) | 12% in pass, 0.08 in rise |
+| stage 2 | the same | 0.68 at 1.44, up to 1.20 dB (fast_cold) | 16% |
+| stage 3 | the same | 0.71 at 1.44, up to 1.35 dB (fast_hot) | 12% |
+| stage 4 | the same | 0.57 at 1.53, up to 1.46 dB (fast_cold) | 29% |
+| spread over the corners | at most 1.25 times slow_hot | fast_hot passes 0.70 times slow_hot | 0.56 times |
+| driver | 7 dB at 6.5 GHz at slow_hot, within 1.5 dB of tt, 2 GHz gain at most the 6.5 GHz gain | 7.4 dB, 7.4-16.6 dB, 2 GHz gain 0.4-3.7 dB over it at tt and the slow corners | spread by 5.6 dB, low boost by 3.7 dB |
+
+## Fourth cut: the chain on this kit
+
+1. **The fourth cut does not meet more rows than the second cut, so the second cut stays.** The four attempts
+   below are each one run of bench tx (`--samples 0`, fixed seed) at tt and slow_hot, with the fourth-cut
+   numir_impgen. Figures are at V_CON high unless they are given as high / low.
+
+   | Attempt | Netlist | tt: mVpp, order, f_low (GHz), bit errors | slow_hot: mVpp, order, f_low (GHz) |
+   |---|---|---|---|
+   | 1. fourth-cut shaper (4f0b604), second-cut driver | schematic | 176 / 231, 6 / 6, 3.73, 7 | 81 / 82, 6 / 4, 3.28 |
+   | 2. fourth-cut shaper and driver (925c282) | schematic | 188 / 254, 5 / 6, 3.72, 7 | 77 / 77, 4 / 4, 3.32 |
+   | 3. fourth-cut shaper and driver, drawn shaper extracted | extracted | 92 / 123, 4 / 4, 3.57, 14 | 50 / 51, 4 / 4, 3.12 |
+   | 4. second-cut shaper (extracted), fourth-cut driver | extracted | 191 / 240, 3 / 3, 2.60, 7 | 137 / 121, 3 / 3, 2.20 |
+
+   The fourth cut moves the lower edge over 3.1 GHz at tt and slow_hot and fits order 5-6 on the schematic at tt,
+   but no attempt gives 200 mVpp at tt at both levels, so each would lose function_tt, which the second cut
+   meets. V_CON does not step the order at tt (attempts 1 and 2). Cause: every stage is 12-29% short of its pass
+   at slow_hot (table above), the stages pass 30% less at the fast corners than at slow_hot, and the driver keeps
+   0.4-3.7 dB more gain at 2 GHz than at 6.5 GHz. None of these is shown to be a limit of the kit: the kit study's
+   inductive-load stage reached 0.83 at a rise of 1.47 at slow_hot. Not mended in this cut; the attempts stand in
+   signoff/pending.
+2. **The drawn fourth-cut shaper halves the amplitude.** Attempt 3 gives 92 mVpp at tt where the schematic gives
+   188. Cause: the schematic's wire estimates were 4-5.6 fF on each drain, while the drawing has 26-30 fF
+   (about 10 fF each to VDD and VSS from the fingers of MA, MS and MP, and a 45 um strap to the next coupling
+   capacitor), 8-9 fF on each gate, 13 fF on each load gate and 11 fF on each gate-bias node. Fix tried in the
+   drawing: no Metal2 on the stage devices' source columns, straps ordered G, S, P, D, and each tie node taken
+   straight up into its capacitor (SH 37.5 to 42.1 mVpp at slow_hot, still 30-39% under the schematic). The
+   schematic's wire estimates must be raised to the drawn values before the stages are sized again.
+3. **An amplifier in triode gives no order step with an inductive load.** In triode the peaking is gone and the
+   gain falls, but the stage stays flat over the octave. Fix: V_CON steers the load current between the inductive
+   PMOS (line A) and a plain PMOS source beside it (line B). Starving the inductive load lowers a stage's rise by
+   about 1.17, so all four stages are moved, and SH then gets 11.5 dB more at 2 GHz (order 6 to 4 at slow_hot).
+4. **The tie's bottom plate on the drain.** About 16 fF of the 300 fF tie's bottom plate sat on each drain. Fix:
+   R_g on the drain side and the bottom plate on the load's gate (9% more pass).
+5. **Section resistors under one square.** An rppd under one square is mostly its heads (about 68 ohm at 1 um
+   width). Fix: two or three resistors of at least one square in parallel.
+6. **The drain dividers barely set the drains.** At L = 0.13 um the amplifier's and the loads' output resistances
+   (about 400 ohm together) dominate a divider of kilohms, so the drains follow the current ratio of load and
+   amplifier. Fix: the drains are set by the load widths.
+7. **Shunt-feedback gain stages in the driver lost gain.** With rppd loads the loop gain in band is near one, so
+   each stage lost 2-4 dB and the tt to slow_hot gap stayed about 8 dB; self-biased, the stages gave 0.9 dB at
+   slow_hot against 15.7 dB at fast_cold. Fix: common-source stages whose sources are degenerated below 1.6-3.8 GHz
+   (a resistor bypassed by a capacitor), which lowers the 2 GHz gain without loading the drain before.
+8. **A small coupling capacitor into a low gate resistor loaded the drain before it.** 150-300 ohm after 150 fF
+   cost 6.6 dB at 6.5 GHz for 5.3 dB less low boost. Fix: the driver's input is a differentiator (120 fF into
+   stage 1's shunt-feedback input), and the other stages use the degeneration shelves.
+9. **Stage 1's feedback resistor at 0.9-1.3 kohm gave the stability bench gain margins of -17 to -29 dB at
+   fast_cold** while a transient rang down. Cause: stage 1's loop gain sits on a -1 to -5 dB shelf from 1 to 4 GHz
+   with its phase near -50 deg, which the bench reads as a crossing. Fix: RF1 1.5 kohm with 120 fF (24.8 dB).
+10. **The driver's gain spreads 7.4-16.6 dB at 6.5 GHz over the corners.** Gain gm R_L with rppd loads loses
+    0.6-1.5 dB a stage and 1.8 dB in the output from tt to the hot corners. A trial with rsil loads (whose
+    3,100 ppm/K follows the mobility) gave -4.4 / -0.8 dB but raised the low boost at slow_hot to 6.4 dB; it was
+    not carried on.
+
+## Fourth cut: numir_impgen (doc/blocks/impgen.md)
+
+The fourth-cut impulse generator was built and run, and is not in the product (note 7). Its trim spans 30.5-102 ps at tt and 39.4-115 ps at slow_hot,
+with a peak of at least 0.976 V on the shaper's input at slow_hot (bench impgen, which now loads IMP with the
+shaper's own netlist).
+
+1. **A slow CKB edge clipped the narrow impulses.** B1 drove B2 at a fan-out of 15, so CKB rose over about
+   100 ps and ND fell only as fast as CKB rose; a shorter line then cut the peak (33 ps at 0.61 V at slow_hot).
+   Fix: two more buffer stages (BX, BY) bring CKB's rise to about 30 ps.
+2. **A smaller output inverter widened the impulse** (54 to 64 ps at slow_hot), because ND fell further and took
+   longer to rise again. Fix: the output sized against ND's load (64 / 56 um).
+3. **The always-on MOS pair spread the widest impulse 1.84 times over the corners** (93-172 ps). Fix: an rppd
+   (RW, about 155 ohm) beside the gate: 81-124 ps.
+4. **A wider transmission gate widened every code** (96 um gave 55-132 ps at slow_hot), since its drain
+   capacitance on CKDN outweighs its lower resistance. Fix: the gate stays at 56 um.
+5. **The faster CKB raised the spur at IMP with DQ low from 0.6 to 4.3-6.6 mV.** MA1's gate couples a step of
+   about 0.15 V into ND. Not mended: tripling MA6 cut it by 13%, and the background at ANT stayed at 2.0-2.8 mVpp
+   at tt and slow_hot in bench tx.
+6. **The narrow end stays above 35 ps at the slow corners** (39.4 ps at slow_hot, 36.7 ps at slow_cold). ND
+   carries about 200 fF of the NAND3's own drains, so its rise (32 ps) does not shrink with larger devices; the
+   narrowest width found with a 0.95 V peak was 39-41 ps. Not mended (signoff/pending: impgen_narrow_end).
+7. **With the second-cut chain the fourth-cut impulse generator loses two rows at tt.** The second-cut chain peaks
+   under 6.3 GHz at every width, so the trim runs to its narrow end, which is now 30.5 ps at tt against 40.6 ps.
+   The narrower impulse carries less energy: a whole run with the drawn shaper extracted (`.ci/run` on a clean
+   clone of the second-cut chain with this block) gave 178 / 223 mVpp at tt with 7 bit errors, no e2g reading at
+   tt, 103 mVpp at slow_hot and 36 mVpp at fast_hot, against 223 mVpp, 0 errors, 6.4 dB, 138 and 48 mVpp with the
+   second-cut impulse generator. The trim bracketed the design centre at no corner in that run. Fix: the product
+   keeps the second-cut numir_impgen until a chain that peaks at 6.3 GHz within the trim's range is in the product.
