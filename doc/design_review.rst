@@ -440,4 +440,6 @@ with the whole ``signoff run`` of both configurations and the measurement tests 
 The plan's 6 minutes for one long bench inside a whole run is missed (signoff/pending: tx_runtime); the whole
 run stays under 30 minutes. In the run of commit 41b1a3f (the same command and machine) bench tx took 7.7-8.1
 minutes at the five corners and 6.3-8.1 minutes over the mismatch samples, the spec group of
-``signoff run signoff/numir.toml`` 17.5 minutes, and the whole ``.ci/run`` 19.5 minutes.
+``signoff run signoff/numir.toml`` 17.5 minutes, and the whole ``.ci/run`` 19.5 minutes. In the run of commit c21b1a3 bench tx took 8.0-8.2
+minutes at the five corners and 6.4-8.2 minutes over the mismatch samples, the spec group 18.0 minutes, and the
+whole ``.ci/run`` 20.0 minutes.

@@ -29,7 +29,7 @@ block, the area, the model and the pad's requirements. The block notes are in `d
 
 ## 1. Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 41b1a3f (`signoff run
+The figures below come from one run of `.ci/run` on a clean clone of commit c21b1a3 (`signoff run
 signoff/numir.toml`), with the drawn shaper extracted (capacitance only) and every other leaf on schematic with
 its wire-load estimates. The datasheet gives every row at every corner. The V_CON-high pulse is judged unless a row
 says otherwise. "none" in the 2 GHz row is a reading refused because the slot's ends could move it by more than
@@ -64,7 +64,12 @@ capacitance, and at tt the function, amplitude, 2 GHz suppression and power rows
 measured again. The lower edge and the pulse order are missed everywhere, and the amplitude and the 2 GHz
 suppression away from tt; each stands in `signoff/pending` with its attempts. The chain is the second cut: a third
 cut with six high-pass corners near the band fitted order 6 at tt but gave 12 mVpp at ANT, and it is recorded in
-`doc/design-notes.md` ("Third cut: the chain on this kit"). The drawn shaper passes DRC and LVS in
+`doc/design-notes.md` ("Third cut: the chain on this kit"). A fourth cut (inductive PMOS loads in the shaper, a
+five-stage driver biased from the reference, an impulse generator trimmed over 30.5-102 ps at tt, and the shaper
+redrawn) moved the lower edge above 3.1 GHz at tt and slow_hot and fitted order 5-6 at tt on the schematic, but gave
+92 mVpp at tt with its drawn shaper extracted, and each of its blocks with the rest of the second cut loses
+function_tt, so it is not in the product. Its chain budget tables and attempts are in `doc/design-notes.md`
+("Fourth cut"), and bench shaper_ac prints each stage's in-place pass, rise and peaking for the product. The drawn shaper passes DRC and LVS in
 `signoff/shaper.toml`, where it is the only cell; its area is 24,533 um2. The logic's testbench around the model
 and the reset test report no failure and no unknown output, and the stock flow routes numir_ctrl with no
 violation, 0.71 ns of setup slack and 0.10 ns of hold slack (the worse of its slow and fast corners, 5% derate).
