@@ -46,6 +46,13 @@ ac dec 200 1e8 1e11
 let fr = real(frequency)
 let nf = length(fr)
 
+* readings between grid points: index j below f and the weight of j+1, on log frequency (200 points a decade)
+let lf = log10(fr)
+let j65 = floor(200*log10(6.5e9/fr[0]))
+let w65 = (log10(6.5e9) - lf[j65])/(lf[j65+1] - lf[j65])
+let j32 = floor(200*log10(3.25e9/fr[0]))
+let w32 = (log10(3.25e9) - lf[j32])/(lf[j32+1] - lf[j32])
+
 foreach sfx high low
   let vss = v(vssc_$sfx)
   let n0 = v(xa{$sfx}.imp) - vss
@@ -104,7 +111,7 @@ foreach sfx high low
       let j = j + 1
     end
     let pghz = fp/1e9
-    let a65 = ha[362] + (ha[363] - ha[362])*(log10(6.5e9) - log10(fr[362]))/(log10(fr[363]) - log10(fr[362]))
+    let a65 = ha[j65] + (ha[j65+1] - ha[j65])*w65
     echo "amp{$k}_gain_$sfx = $&a65"
     echo "amp{$k}_pole_ghz_$sfx = $&pghz"
   end
@@ -130,13 +137,8 @@ foreach sfx high low
   let t5 = v(ant_$sfx)/n5
   foreach k 0 1 2 3 4 5
     let tm = mag(t$k)
-    let lf = log10(fr)
-    let i65 = 200*log10(6.5e9/fr[0])
-    let j65 = floor(i65)
-    let p65 = tm[j65] + (tm[j65+1] - tm[j65])*(log10(6.5e9) - lf[j65])/(lf[j65+1] - lf[j65])
-    let i32 = 200*log10(3.25e9/fr[0])
-    let j32 = floor(i32)
-    let p32 = tm[j32] + (tm[j32+1] - tm[j32])*(log10(3.25e9) - lf[j32])/(lf[j32+1] - lf[j32])
+    let p65 = tm[j65] + (tm[j65+1] - tm[j65])*w65
+    let p32 = tm[j32] + (tm[j32+1] - tm[j32])*w32
     let rs = p65/p32
     let mx = p65
     let fx = 6.5
