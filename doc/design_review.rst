@@ -286,8 +286,8 @@ signoff/pending.
      - row driver_gain at every corner
 
 The fourth table holds the findings of the fourth review. Their fixes were built as the fourth cut of the shaper,
-the driver and the impulse generator and run. None of them is in the product, since each meets fewer rows than
-the second cut with the rest of the chain (doc/design-notes.md, "Fourth cut: the chain on this kit" and "Fourth
+the driver and the impulse generator and run. None of them is in the product, since no mix of them with the second
+cut's blocks that was run meets as many rows as the second cut (doc/design-notes.md, "Fourth cut: the chain on this kit" and "Fourth
 cut: numir_impgen").
 
 .. list-table::

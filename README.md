@@ -67,7 +67,7 @@ cut with six high-pass corners near the band fitted order 6 at tt but gave 12 mV
 `doc/design-notes.md` ("Third cut: the chain on this kit"). A fourth cut (inductive PMOS loads in the shaper, a
 five-stage driver biased from the reference, an impulse generator trimmed over 30.5-102 ps at tt, and the shaper
 redrawn) moved the lower edge above 3.1 GHz at tt and slow_hot and fitted order 5-6 at tt on the schematic, but gave
-92 mVpp at tt with its drawn shaper extracted, and each of its blocks with the rest of the second cut loses
+92 mVpp at tt with its drawn shaper extracted, and no mix of its blocks with the second cut's that was run meets
 function_tt, so it is not in the product. Its chain budget tables and attempts are in `doc/design-notes.md`
 ("Fourth cut"), and bench shaper_ac prints each stage's in-place pass, rise and peaking for the product. The drawn shaper passes DRC and LVS in
 `signoff/shaper.toml`, where it is the only cell; its area is 24,533 um2. The logic's testbench around the model

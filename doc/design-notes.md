@@ -409,7 +409,10 @@ is read from these tables with some confidence.
 
 Bench shaper_ac now prints, at both V_CON levels, the in-place transfer of the input section, of each amplifier
 with the section after it and of the driver. The input section is read as v(G1) over the open-circuit voltage of
-its source, I Zs, where Zs is the output impedance of a second, idle numir_impgen on its own package. Stage k is
+its source, I Zs, where Zs is the output impedance of a second, idle numir_impgen on its own package. The idle
+output is the on NMOS of the output inverter, 8.7 ohm at tt and 11.0 ohm at slow_hot (a probe copy of the bench),
+so this figure is within 1% of v(G1)/v(IMP) and the second cut's input loss lies in C1 against A1's gate; the
+PMOS that drives the impulse's rise has a higher resistance, which this small-signal figure does not hold. Stage k is
 v(G_k+1)/v(G_k) with G5 = SH, and the driver is ANT over SH. Each is given as its pass at 6.5 GHz, its rise (the
 pass at 6.5 GHz over the pass at 3.25 GHz) and its peaking (the largest gain from 6.5 to 20 GHz over the 6.5 GHz
 value, in dB).
@@ -519,8 +522,8 @@ Each stage against its budget (V_CON high, slow_hot, schematic):
 | stage 2 | the same | 0.68 at 1.44, up to 1.20 dB (fast_cold) | 16% |
 | stage 3 | the same | 0.71 at 1.44, up to 1.35 dB (fast_hot) | 12% |
 | stage 4 | the same | 0.57 at 1.53, up to 1.46 dB (fast_cold) | 29% |
-| spread over the corners | at most 1.25 times slow_hot | fast_hot passes 0.70 times slow_hot | 0.56 times |
-| driver | 7 dB at 6.5 GHz at slow_hot, within 1.5 dB of tt, 2 GHz gain at most the 6.5 GHz gain | 7.4 dB, 7.4-16.6 dB, 2 GHz gain 0.4-3.7 dB over it at tt and the slow corners | spread by 5.6 dB, low boost by 3.7 dB |
+| spread over the corners | slow_hot the worst corner, the others at most 1.25 times it | fast_hot passes 0.70 times slow_hot (0.40-0.50 a stage) | fast_hot 38-50% under the 0.80 floor |
+| driver | 7 dB at 6.5 GHz at slow_hot, within 1.5 dB of tt, 2 GHz gain at most the 6.5 GHz gain | 7.4 dB, 7.4-16.6 dB about 13.0 dB at tt, 2 GHz gain 0.4-3.0 dB over it at tt and the slow corners (1.6-4.0 dB in bench driver) | spread -5.6 / +3.6 dB, low boost up to 4.0 dB |
 
 ## Fourth cut: the chain on this kit
 
@@ -539,7 +542,7 @@ Each stage against its budget (V_CON high, slow_hot, schematic):
    but no attempt gives 200 mVpp at tt at both levels, so each would lose function_tt, which the second cut
    meets. V_CON does not step the order at tt (attempts 1 and 2). Cause: every stage is 12-29% short of its pass
    at slow_hot (table above), the stages pass 30% less at the fast corners than at slow_hot, and the driver keeps
-   0.4-3.7 dB more gain at 2 GHz than at 6.5 GHz. None of these is shown to be a limit of the kit: the kit study's
+   0.4-4.0 dB more gain at 2 GHz than at 6.5 GHz. None of these is shown to be a limit of the kit: the kit study's
    inductive-load stage reached 0.83 at a rise of 1.47 at slow_hot. Not mended in this cut; the attempts stand in
    signoff/pending.
 2. **The drawn fourth-cut shaper halves the amplitude.** Attempt 3 gives 92 mVpp at tt where the schematic gives
