@@ -370,6 +370,11 @@ def main():
       "Judged names the corners that the row's limit applies to; a figure at another corner is given for "
       "information. None marks a run that gave no value, and open a row that stands in section 10.")
     w("")
+    w("The spectral rows are read on a 5 ns slot around the third of the five ones of the record 1111101001, "
+      "less the mean of the same record's zero-bit periods, and the -10 dB edges on the contiguous band around "
+      "the peak. That mean removes the clock feedthrough, which leaves ANT as lines at multiples of 200 MHz, and "
+      "part of the preceding pulses' tails, so the 2 GHz figures are not those of an isolated pulse.")
+    w("")
     w(table(["Row", "Limit", "Unit", "Judged"] + CORNERS + ["Mismatch", "Netlist", "Status"],
             electrical(rows, values, report)))
     w("")

@@ -406,10 +406,16 @@ the corners below; schematic for every other cell). The figures are listed in th
      - 102 / 136 mVpp
      - 13.6 dB, 10.4 dB
 
-Every block keeps working at the crossings (monotonic trim, a reference at its current, both V_CON levels alive),
-but two cases are weak and are listed in signoff/pending: at fast, hot and low supply the shaper and the driver
-together give about a third of the tt swing, and at slow, cold process with best-case passives the reference's
-loop gain stays under 1, so its current is set by the replica alone.
+Every block keeps working at the four crossings of the table (monotonic trim, a reference at its current, both
+V_CON levels alive), but two cases are weak and are listed in signoff/pending: at fast, hot and low supply the
+shaper and the driver together give about a third of the tt swing, and at slow, cold process with best-case
+passives the reference's loop gain stays under 1, so its current is set by the replica alone.
+
+The table does not hold slow devices against best-case passives when hot. The whole transmitter (numir_tx with the
+drawn shaper extracted and its supply through the package model) was run at ss, 85 C, 1.14 V with best-case
+passives, and it fails there, with every one bit missed at both V_CON levels. The reference's loop gain also
+stays under 1 at that crossing. The case has the cause of the fast_hot amplitude miss and is listed in
+signoff/pending (crossing_slow_hot_bcs).
 
 4. Run times
 ============

@@ -48,6 +48,8 @@ Every figure is taken at the five corners below. Passives follow the kit's corne
 
 The rows of the specification and of the project are listed with the figure at each corner, the spread over the ten-sample mismatch run at tt, and the netlist that produced it. The drawn shaper is simulated extracted (capacitance only) and every other leaf on schematic with its wire-load estimates. The column Judged names the corners that the row's limit applies to; a figure at another corner is given for information. None marks a run that gave no value, and open a row that stands in section 10.
 
+The spectral rows are read on a 5 ns slot around the third of the five ones of the record 1111101001, less the mean of the same record's zero-bit periods, and the -10 dB edges on the contiguous band around the peak. That mean removes the clock feedthrough, which leaves ANT as lines at multiples of 200 MHz, and part of the preceding pulses' tails, so the 2 GHz figures are not those of an isolated pulse.
+
 | Row | Limit | Unit | Judged | tt | slow_hot | slow_cold | fast_cold | fast_hot | Mismatch | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | On-off keying: bits whose pulse is missing or spurious, typical corner | <= 0 |  | tt | 0 | 14 | 0 | 7 | 14 | 0 to 0 | shaper extracted, other leaves schematic | met |
