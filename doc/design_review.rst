@@ -414,8 +414,8 @@ passives the reference's loop gain stays under 1, so its current is set by the r
 The table does not hold slow devices against best-case passives when hot. The whole transmitter (numir_tx with the
 drawn shaper extracted and its supply through the package model) was run at ss, 85 C, 1.14 V with best-case
 passives, and it fails there, with every one bit missed at both V_CON levels. The reference's loop gain also
-stays under 1 at that crossing. The case has the cause of the fast_hot amplitude miss and is listed in
-signoff/pending (crossing_slow_hot_bcs).
+stays under 1 at that crossing. As at fast_hot, the chain's small-signal gain from IMP to ANT falls far below
+its tt value there. The case is listed in signoff/pending (crossing_slow_hot_bcs).
 
 4. Run times
 ============
